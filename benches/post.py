@@ -1,0 +1,103 @@
+#!/usr/bin/env python3
+# ==================================================================================================
+# post.py  Figures from the ECHTRA bench records
+# ==================================================================================================
+
+import math
+import os
+import re
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import measure  # noqa: E402
+import numpy as np  # noqa: E402
+
+FULL_SCALE_RMS = 0.4 / (2 * math.sqrt(2))
+TONE_HZ        = 200e3
+BLOCKER_HZ     = 4e6
+RAMP_END       = 1e-6
+
+
+def folder():
+    where = os.environ.get("SIGNOFF_DIR")
+    if not where:
+        raise measure.MeasureError("SIGNOFF_DIR is not set")
+    return Path(where)
+
+
+def show(name, value, digits=6):
+    if not math.isfinite(value):
+        raise measure.MeasureError(f"{name} is not finite")
+    print(f"{name} = {value:.{digits}g}")
+
+
+# --------------------------------------------------------------------------------------------------
+# Benches
+# --------------------------------------------------------------------------------------------------
+
+def ac(where):
+    data = measure.read_wrdata(where / "ac.dat", ["vout"], complex_data=True)
+    gain = 20 * np.log10(np.abs(data["vout"]))
+    show("fc_hz", measure.cutoff(data["x"], gain))
+    show("gain_10k_db", measure.gain_at(data["x"], gain, 10e3))
+
+
+def tran(where):
+    data = measure.read_wrdata(where / "tran.dat", ["vout"])
+    show("hd3_dbc", measure.harmonic_dbc(data["x"], data["vout"], TONE_HZ, harmonic=3, periods=2))
+    show("hd2_dbc", measure.harmonic_dbc(data["x"], data["vout"], TONE_HZ, harmonic=2, periods=2))
+
+
+def function(where):
+    data = measure.read_wrdata(where / "function.dat", ["vout", "vb"])
+    time = data["x"]
+
+    # the 4 MHz blocker is the 20th multiple of the 200 kHz tone, so one coherent DFT takes both
+    blocker = measure.harmonic_dbc(time, data["vout"], TONE_HZ, harmonic=round(BLOCKER_HZ / TONE_HZ),
+                                   periods=2)
+    show("reject_db", -blocker)
+    show("settle_us", 1e6 * measure.settle_time(time, data["vb"], RAMP_END, tolerance=0.01))
+
+
+def noise(where):
+    log = (where / "noise.txt").read_text()
+    total = re.findall(r"(?m)^onoise_total\s*=\s*([-+\d.eE]+)", log)
+    if len(total) != 1:
+        raise measure.MeasureError("noise.txt holds no single onoise_total")
+    vn = float(total[0])
+    if not vn > 0:
+        raise measure.MeasureError("onoise_total is not positive")
+    show("vn_uvrms", vn * 1e6)
+    show("dr_db", 20 * math.log10(FULL_SCALE_RMS / vn))
+
+    # device totals: integrated generators whose parent is no generator of its own
+    found = dict((name, float(value)) for name, value in
+                 re.findall(r"(?m)^onoise_total\.([\w.]+)\s*=\s*([-+\d.eE]+)", log))
+    devices = {name: value ** 2 for name, value in found.items()
+               if name.rpartition(".")[0] not in found}
+    if not devices:
+        raise measure.MeasureError("noise.txt holds no noise contributions")
+    core = sum(power for name, power in devices.items() if ".xcore." in name)
+    show("core_share_pct", 100 * core / vn ** 2, 4)
+    for rank, (name, power) in enumerate(sorted(devices.items(), key=lambda item: -item[1])[:6], 1):
+        print(f"contributor {rank}: {name} {100 * power / vn ** 2:.3g} %")
+
+
+BENCHES = {"ac": ac, "tran": tran, "function": function, "noise": noise}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: post.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]](folder())
+    except (measure.MeasureError, OSError) as error:
+        print(f"post.py {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,60 @@
+* ECHTRA tran: third harmonic, power and triode margin
+* ==================================================================================================
+* tran.sp  200 kHz sine of 400 mVpp from the operating point
+* ==================================================================================================
+
+.include fixture.spice
+.include supplies.spice
+VIN   src   0 dc 1.0 sin(1.0 0.2 200k)
+
+* --------------------------------------------------------------------------------------------------
+* Threshold probe
+* --------------------------------------------------------------------------------------------------
+* a copy of the input device outside the IP, at the trough's gate voltage and 50 mV drain
+VPG   pg    0 0.8
+VPD   pd    0 0.05
+XPRB  pd pg 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+
+.control
+save v(vout) v(vin) v(vdd) v(vref) v(iref) v(xdut.v1) v(xdut.vo)
++ v(xdut.xcore.xg1.sp) v(xdut.xcore.xg1.sn) v(xdut.xcore.xg2.sp) v(xdut.xcore.xg2.sn)
++ v(xdut.xtune.vp) v(xdut.xtune.vn) v(t0s) v(t1s) v(t2s) v(t3s) v(t4s)
++ i(VDD) i(VREF) i(VT0) i(VT1) i(VT2) i(VT3) i(VT4)
+
+* replica chord over dV beside the main element's tangent at the common mode
+op
+let rp = @m.xdut.xtune.xr1p.msky130_fd_pr__nfet_01v8_lvt[id]
+let rn = @m.xdut.xtune.xr1n.msky130_fd_pr__nfet_01v8_lvt[id]
+let g_replica_us = 1e6*(rp - rn)/(v(xdut.xtune.vp) - v(xdut.xtune.vn))
+let gm1 = @m.xdut.xcore.xg1.xm1p.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gds1 = @m.xdut.xcore.xg1.xm1p.msky130_fd_pr__nfet_01v8_lvt[gds]
+let gc2 = @m.xdut.xcore.xg1.xm2p.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.xg1.xm2p.msky130_fd_pr__nfet_01v8_lvt[gmbs] + @m.xdut.xcore.xg1.xm2p.msky130_fd_pr__nfet_01v8_lvt[gds]
+let g_main_us = 1e6*gm1*gc2/(gc2 + gds1)
+print g_replica_us g_main_us
+let vt = @m.xprb.msky130_fd_pr__nfet_01v8_lvt[vth]
+set vt = "$&vt"
+print vt
+
+* ------------------------------------------------------------------------------------------------
+* Sine
+* ------------------------------------------------------------------------------------------------
+tran 2n 25u 0 5n
+wrdata tran.dat v(vout)
+
+let power = -v(vdd)*i(VDD) - v(vref)*i(VREF) + v(iref)*10u - v(t0s)*i(VT0) - v(t1s)*i(VT1) - v(t2s)*i(VT2) - v(t3s)*i(VT3) - v(t4s)*i(VT4)
+meas tran power_w avg power from=15u to=25u
+let power_mw = power_w*1e3
+print power_mw
+
+* margins over the last two periods, the least at the input trough
+let m_g1p = v(vin) - $vt - v(xdut.xcore.xg1.sp)
+let m_g1n = v(xdut.vo) - $vt - v(xdut.xcore.xg1.sn)
+let m_g2p = v(xdut.v1) - $vt - v(xdut.xcore.xg2.sp)
+let m_g2n = v(xdut.vo) - $vt - v(xdut.xcore.xg2.sn)
+meas tran margin_g1p_v min m_g1p from=15u to=25u
+meas tran margin_g1n_v min m_g1n from=15u to=25u
+meas tran margin_g2p_v min m_g2p from=15u to=25u
+meas tran margin_g2n_v min m_g2n from=15u to=25u
+meas tran vds1_g1p_v max v(xdut.xcore.xg1.sp) from=15u to=25u
+.endc
+.end

@@ -1,0 +1,35 @@
+* ==================================================================================================
+* echtra_opamp.spice  Two-stage Miller op-amp of the tuning loop
+* ==================================================================================================
+
+.subckt echtra_opamp inp inn out vbn vdd vss
+
+* --------------------------------------------------------------------------------------------------
+* First stage
+* --------------------------------------------------------------------------------------------------
+* low gm/ID pair, gm 32 uS at 5 uA, keeps the loop's crossover near 1 MHz with a small Cc
+XM1  d1   inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XM2  o1   inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+
+* lvt load, so d1 stays above the pair's saturation at ss, -40 C and 1.7 V
+XM3  d1   d1  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XM4  o1   d1  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+
+* one 10 uA bias unit
+XMT  tail vbn vss  vss sky130_fd_pr__nfet_01v8     w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+
+* --------------------------------------------------------------------------------------------------
+* Second stage
+* --------------------------------------------------------------------------------------------------
+* twice the density of the load, so o1 sits at d1 for 10 uA (no systematic offset)
+XM6  out  o1  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XM7  out  vbn vss  vss sky130_fd_pr__nfet_01v8     w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+
+* --------------------------------------------------------------------------------------------------
+* Compensation
+* --------------------------------------------------------------------------------------------------
+* Rz near 1/gm6 moves the right-half-plane zero out of the loop's band
+XCC  oc   out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XRZ  o1   oc  vss sky130_fd_pr__res_high_po_0p35 l=10
+
+.ends echtra_opamp

@@ -1,0 +1,202 @@
+#!/usr/bin/env python3
+# ==================================================================================================
+# check_divider.py  Trim divider check over codes and corners
+# ==================================================================================================
+
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import gen_divider  # noqa: E402
+import kit  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+NETLIST = ROOT / "ip" / "echtra_divider.spice"
+
+# --------------------------------------------------------------------------------------------------
+# Limits
+# --------------------------------------------------------------------------------------------------
+
+CM_MAX       = 1e-3
+STEP_MID     = 0.012
+STEP_TOL     = 0.002
+CURRENT_MAX  = 10e-6
+TAP_TOL      = 0.1e-3
+LEAK_MAX     = 0.1e-3
+SETTLE_MAX   = 1e-6
+SETTLE_BAND  = 0.1e-3
+FIT_TOL      = 5e-4
+
+# --------------------------------------------------------------------------------------------------
+# Testbench
+# --------------------------------------------------------------------------------------------------
+
+LOAD      = 0.3e-12
+DRIVE     = 1e3
+RAMP      = 100e-9
+STOP      = 5e-6
+STEP_MAX  = 5e-9
+FIT_LENGTHS = (1, 2, 5, 20, 50, 100)
+
+
+class CheckError(Exception):
+    pass
+
+
+def deck(corner, codes, netlist, taps, transient=True):
+    """Every code as its own divider instance, each with its own vref source and loads."""
+    process, vdd, temp, res, cap = kit.CORNERS[corner]
+    bits = gen_divider.bits_of(taps)
+    vref = gen_divider.VREF
+    lines = [kit.corner_header(corner).rstrip(), f".include {netlist}", ""]
+    lines.append(f"Vdd vdd 0 DC {vdd:g} PWL(0 0 {RAMP:g} {vdd:g})")
+    for code in codes:
+        pins = " ".join(f"t{code}_{bit}" for bit in range(bits))
+        lines.append(f"Vref{code} vref{code} 0 DC {vref:g} PWL(0 0 {RAMP:g} {vref:g})")
+        lines.append(f"XD{code} vref{code} vp{code} vn{code} vcm{code} {pins} vdd 0 echtra_divider")
+        for bit in range(bits):
+            rail = "vdd" if code >> bit & 1 else "0"
+            lines.append(f"RT{code}_{bit} t{code}_{bit} {rail} {DRIVE:g}")
+        lines.append(f"CP{code} vp{code} 0 {LOAD:g}")
+        lines.append(f"CN{code} vn{code} 0 {LOAD:g}")
+    lines += ["", ".option klu", ".control", "set wr_singlescale", "op"]
+    for code in codes:
+        vectors = [f"v(vp{code})", f"v(vn{code})", f"v(vcm{code})", f"i(vref{code})"]
+        vectors += [f"v(xd{code}.t{side}{tap})" for side in "pn" for tap in range(taps)]
+        lines.append(f"wrdata op{code}.txt {' '.join(vectors)}")
+
+    if transient:
+        vectors = " ".join(f"v(vp{code}) v(vn{code})" for code in codes)
+        lines += [f"tran {STEP_MAX:g} {STOP:g} 0 {STEP_MAX:g}", f"wrdata settle.txt {vectors}"]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# --------------------------------------------------------------------------------------------------
+# Resistor fit
+# --------------------------------------------------------------------------------------------------
+
+def fit(folder):
+    """Resistance against drawn length of res_high_po_0p35 at tt 27 C."""
+    lines = [kit.header("tt", 27, 1.8).rstrip()]
+    for index, length in enumerate(FIT_LENGTHS):
+        lines.append(f"V{index} a{index} 0 1")
+        lines.append(f"XR{index} a{index} 0 0 {gen_divider.RESISTOR} l={length:g}")
+    lines += [".control", "op"]
+    for index in range(len(FIT_LENGTHS)):
+        lines += [f"let r{index} = -1 / i(v{index})", f"print r{index}"]
+    lines += [".endc", ".end", ""]
+    found = kit.figures(kit.run("\n".join(lines), Path(folder) / "fit", "fit"))
+    resistance = [found[f"r{index}"] for index in range(len(FIT_LENGTHS))]
+    slope, head = np.polyfit(FIT_LENGTHS, resistance, 1)
+    return head, slope
+
+
+# --------------------------------------------------------------------------------------------------
+# One corner
+# --------------------------------------------------------------------------------------------------
+
+def settle_time(time, wave):
+    outside = np.nonzero(np.abs(wave - wave[-1]) > SETTLE_BAND)[0]
+    return time[outside[-1] + 1] if len(outside) else time[0]
+
+
+def corner_run(corner, folder, netlist, taps, codes=None, transient=True):
+    codes = list(range(taps)) if codes is None else codes
+    where = Path(folder) / corner
+    kit.run(deck(corner, codes, netlist, taps, transient), where, "codes")
+    values = np.array([np.loadtxt(where / f"op{code}.txt")[1:] for code in codes])
+    result = {"corner": corner, "codes": codes, "vp": values[:, 0], "vn": values[:, 1],
+              "vcm": values[:, 2], "iref": -values[:, 3], "tp": values[:, 4:4 + taps],
+              "tn": values[:, 4 + taps:4 + 2 * taps]}
+
+    result["dv"] = result["vp"] - result["vn"]
+    result["cm"] = (result["vp"] + result["vn"]) / 2 - result["vcm"]
+    result["step"] = result["dv"][:-1] / result["dv"][1:] - 1
+    rows = np.arange(len(codes))
+    result["path"] = np.concatenate([result["vp"] - result["tp"][rows, codes],
+                                     result["vn"] - result["tn"][rows, codes]])
+    result["spread"] = max(np.ptp(result["tp"], axis=0).max(), np.ptp(result["tn"], axis=0).max())
+
+    if transient:
+        data = np.loadtxt(where / "settle.txt")
+        time = data[:, 0]
+        result["settle"] = max(settle_time(time, data[:, column]) for column in range(1, data.shape[1]))
+    return result
+
+
+def verdicts(result, taps):
+    """(label, value text, passed) of every limit for one corner."""
+    dv, step = result["dv"], result["step"]
+    codes = result["codes"]
+    checks = [
+        ("dV falls with code", "", bool(np.all(np.diff(dv) < 0))),
+        ("worst CM error", f"{np.abs(result['cm']).max() * 1e3:.4f} mV",
+         np.abs(result["cm"]).max() <= CM_MAX),
+        ("worst step error", f"{np.abs(step - STEP_MID).max() * 100:.4f} %",
+         np.abs(step - STEP_MID).max() <= STEP_TOL),
+        ("vref current", f"{result['iref'].max() * 1e6:.4f} uA", result["iref"].max() <= CURRENT_MAX),
+        ("switch path offset", f"{np.abs(result['path']).max() * 1e6:.3f} uV",
+         np.abs(result["path"]).max() <= LEAK_MAX),
+        ("tap shift with code", f"{result['spread'] * 1e6:.3f} uV", result["spread"] <= LEAK_MAX),
+    ]
+    if "settle" in result:
+        checks.append(("settle time", f"{result['settle'] * 1e9:.0f} ns",
+                       result["settle"] <= SETTLE_MAX))
+    if result["corner"] == "tt":
+        upper, lower = gen_divider.tap_voltages(taps)
+        ideal = np.concatenate([np.array(upper)[codes], np.array(lower)[codes]])
+        error = np.abs(np.concatenate([result["vp"], result["vn"]]) - ideal).max()
+        checks.append(("output error to ideal", f"{error * 1e3:.4f} mV", error <= TAP_TOL))
+    return checks
+
+
+def report(result, checks):
+    corner = result["corner"]
+    print(f"\n{corner}  {' '.join(str(item) for item in kit.CORNERS[corner])}")
+    print(f"{'code':>4} {'vp V':>10} {'vn V':>10} {'cm mV':>9} {'dV mV':>10} {'step %':>8}")
+    for index, code in enumerate(result["codes"]):
+        step = f"{result['step'][index] * 100:8.4f}" if index < len(result["step"]) else " " * 8
+        print(f"{code:4d} {result['vp'][index]:10.6f} {result['vn'][index]:10.6f} "
+              f"{result['cm'][index] * 1e3:9.4f} {result['dv'][index] * 1e3:10.4f} {step}")
+    print(f"vcm {result['vcm'].mean():.6f} V")
+    for label, value, passed in checks:
+        print(f"  {'pass' if passed else 'FAIL'}  {label:24s} {value}")
+
+
+# --------------------------------------------------------------------------------------------------
+# Command line
+# --------------------------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Check echtra_divider at every code and corner.")
+    parser.add_argument("--folder", type=Path, default=ROOT / "build" / "divider",
+                        help="run folder")
+    parser.add_argument("--netlist", type=Path, default=NETLIST, help="divider netlist")
+    parser.add_argument("--corners", nargs="+", default=list(kit.CORNERS), choices=list(kit.CORNERS))
+    args = parser.parse_args(argv)
+
+    failed = False
+    head, slope = fit(args.folder)
+    fitted = (abs(head / gen_divider.R_HEAD - 1) <= FIT_TOL
+              and abs(slope / gen_divider.R_PER_UM - 1) <= FIT_TOL)
+    failed |= not fitted
+    print(f"res_high_po_0p35 at tt 27 C: {head:.4f} ohm + {slope:.4f} ohm/um "
+          f"(generator {gen_divider.R_HEAD:.4f} + {gen_divider.R_PER_UM:.4f})  "
+          f"{'pass' if fitted else 'FAIL'}")
+
+    for corner in args.corners:
+        result = corner_run(corner, args.folder, args.netlist.resolve(), gen_divider.TAPS)
+        checks = verdicts(result, gen_divider.TAPS)
+        report(result, checks)
+        failed |= not all(passed for _, _, passed in checks)
+
+    print("\nFAIL" if failed else "\npass")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

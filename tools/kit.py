@@ -1,0 +1,131 @@
+# ==================================================================================================
+# kit.py  SKY130 model headers and ngspice runs
+# ==================================================================================================
+"""Model headers in the same form as the sign-off header, and a one-thread ngspice runner."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+PDK = os.environ.get("PDK", "sky130A")
+COMBINED = PDK_ROOT / PDK / "libs.tech" / "combined"
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = {"nom": "typical", "low": "low", "high": "high"}
+
+# corner name: process, vdd, temp, res, cap
+CORNERS = {
+    "tt": ("tt", 1.8, 27, "nom", "nom"),
+    "ss": ("ss", 1.7, -40, "high", "high"),
+    "ff": ("ff", 1.9, 85, "low", "low"),
+}
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+class KitError(Exception):
+    pass
+
+
+def header(process="tt", temp=27.0, vdd=1.8, res="nom", cap="nom", seed=None):
+    """Model section of one corner, as include lines, with .temp and the vdd parameter.
+
+    Its first line is a title, so it can start a deck.
+    """
+    if process not in PROCESSES:
+        raise KitError(f"unknown process corner '{process}' (one of {', '.join(PROCESSES)})")
+    for label, value in (("res", res), ("cap", cap)):
+        if value not in PASSIVES:
+            raise KitError(f"unknown {label} corner '{value}' (one of nom, low, high)")
+    if not COMBINED.is_dir():
+        raise KitError(f"no SKY130 combined models under {COMBINED}")
+    mismatch = 1 if seed is not None else 0
+    rescap = f"res_{PASSIVES[res]}__cap_{PASSIVES[cap]}"
+    if res == "nom" and cap == "nom":
+        rescap = "res_typical__cap_typical"
+    lines = [
+        f"* {process} models, res {res}, cap {cap}",
+        f".param MC_MM_SWITCH={mismatch}",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {COMBINED}/continuous/parameters_fet_{process}.spice",
+        f".include {COMBINED}/continuous/parameters_res_{res}.spice",
+        f".include {COMBINED}/continuous/parameters_cap_{cap}.spice",
+    ]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {COMBINED}/continuous/models_{part}.spice")
+    lines += [
+        f".include {COMBINED}/corners/{process}.spice",
+        f".include {COMBINED}/corners/{process}/specialized_cells.spice",
+        f".include {COMBINED}/rescap/{rescap}.spice",
+        f".include {COMBINED}/rescap/{rescap}__lin.spice",
+    ]
+    if seed is not None:
+        lines.append(f".option seed={int(seed)}")
+    lines += [f".temp {temp:g}", f".param vdd={vdd:g}"]
+    return "\n".join(lines) + "\n"
+
+
+def corner_header(name, **override):
+    """Header of a named corner; keywords override its temperature or supply."""
+    if name not in CORNERS:
+        raise KitError(f"unknown corner '{name}' (one of {', '.join(CORNERS)})")
+    process, vdd, temp, res, cap = CORNERS[name]
+    settings = dict(process=process, vdd=vdd, temp=temp, res=res, cap=cap)
+    settings.update(override)
+    return header(**settings)
+
+
+def retarget(header_text, temp=None, vdd=None):
+    """Copy of a header with its .temp or vdd line changed."""
+    text = header_text
+    if temp is not None:
+        text, count = re.subn(r"(?m)^\.temp\s+\S+", f".temp {temp:g}", text)
+        if count != 1:
+            raise KitError("header has no single .temp line")
+    if vdd is not None:
+        text, count = re.subn(r"(?m)^\.param\s+vdd\s*=\s*\S+", f".param vdd={vdd:g}", text)
+        if count != 1:
+            raise KitError("header has no single vdd parameter")
+    return text
+
+
+def run(deck_text, folder, name="run", timeout=1800):
+    """Run one deck in batch mode on one thread; return its output. Fails on any error."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck = folder / f"{name}.sp"
+    deck.write_text(deck_text)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+                              text=True, timeout=timeout)
+    except FileNotFoundError as error:
+        raise KitError("ngspice is not on PATH") from error
+    except subprocess.TimeoutExpired as error:
+        raise KitError(f"ngspice ran past {timeout} s on {deck}") from error
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    failed = re.search(r"(?mi)^(error|.*\bfatal\b|.*could not find a valid modelname|"
+                       r".*simulation\(s\) aborted|.*no such vector|.*measure .* failed)", log)
+    if done.returncode != 0 or failed:
+        where = failed.group(0) if failed else f"exit {done.returncode}"
+        raise KitError(f"ngspice failed on {deck}: {where}")
+    return log
+
+
+def figures(log):
+    """Every 'name = number' line of an ngspice output, last value wins."""
+    found = {}
+    for match in re.finditer(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*$", log):
+        found[match.group(1).lower()] = float(match.group(2))
+    return found
