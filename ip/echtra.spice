@@ -12,7 +12,7 @@
 * Blocks
 * --------------------------------------------------------------------------------------------------
 XCORE vin v1 vo vb vcp vdd vss echtra_core
-XTUNE vref iref trim0 trim1 trim2 trim3 trim4 vb vcp vdd vss echtra_tune
+XTUNE vref iref trim0 trim1 trim2 trim3 trim4 vb vb vcp vdd vss echtra_tune
 XBUF  vo vout iref vdd vss echtra_buf
 
 * --------------------------------------------------------------------------------------------------

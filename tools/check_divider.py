@@ -27,6 +27,7 @@ CURRENT_MAX  = 10e-6
 TAP_TOL      = 0.1e-3
 LEAK_MAX     = 0.1e-3
 SETTLE_MAX   = 1e-6
+# The settle band is about a tenth of one code step at each output.
 SETTLE_BAND  = 0.1e-3
 FIT_TOL      = 5e-4
 
@@ -34,21 +35,17 @@ FIT_TOL      = 5e-4
 # Testbench
 # --------------------------------------------------------------------------------------------------
 
-LOAD      = 0.3e-12
-DRIVE     = 1e3
-RAMP      = 100e-9
-STOP      = 5e-6
-STEP_MAX  = 5e-9
-FIT_LENGTHS = (1, 2, 5, 20, 50, 100)
-
-
-class CheckError(Exception):
-    pass
+LOAD         = 0.3e-12
+DRIVE        = 1e3
+RAMP         = 100e-9
+STOP         = 5e-6
+STEP_MAX     = 5e-9
+FIT_LENGTHS  = (1, 2, 5, 20, 50, 100)
 
 
 def deck(corner, codes, netlist, taps, transient=True):
     """Every code as its own divider instance, each with its own vref source and loads."""
-    process, vdd, temp, res, cap = kit.CORNERS[corner]
+    vdd = kit.CORNERS[corner][1]
     bits = gen_divider.bits_of(taps)
     vref = gen_divider.VREF
     lines = [kit.corner_header(corner).rstrip(), f".include {netlist}", ""]
@@ -100,6 +97,7 @@ def fit(folder):
 # --------------------------------------------------------------------------------------------------
 
 def settle_time(time, wave):
+    """Time from the start of the supply ramp until the wave stays within SETTLE_BAND of its end."""
     outside = np.nonzero(np.abs(wave - wave[-1]) > SETTLE_BAND)[0]
     return time[outside[-1] + 1] if len(outside) else time[0]
 
@@ -123,31 +121,32 @@ def corner_run(corner, folder, netlist, taps, codes=None, transient=True):
 
     if transient:
         data = np.loadtxt(where / "settle.txt")
-        time = data[:, 0]
-        result["settle"] = max(settle_time(time, data[:, column]) for column in range(1, data.shape[1]))
+        time, waves = data[:, 0], data[:, 1:].T
+        result["settle"] = max(settle_time(time, wave) for wave in waves)
     return result
 
 
 def verdicts(result, taps):
     """(label, value text, passed) of every limit for one corner."""
-    dv, step = result["dv"], result["step"]
-    codes = result["codes"]
+    dv = result["dv"]
+    cm = np.abs(result["cm"]).max()
+    step = np.abs(result["step"] - STEP_MID).max()
+    current = result["iref"].max()
+    path = np.abs(result["path"]).max()
     checks = [
         ("dV falls with code", "", bool(np.all(np.diff(dv) < 0))),
-        ("worst CM error", f"{np.abs(result['cm']).max() * 1e3:.4f} mV",
-         np.abs(result["cm"]).max() <= CM_MAX),
-        ("worst step error", f"{np.abs(step - STEP_MID).max() * 100:.4f} %",
-         np.abs(step - STEP_MID).max() <= STEP_TOL),
-        ("vref current", f"{result['iref'].max() * 1e6:.4f} uA", result["iref"].max() <= CURRENT_MAX),
-        ("switch path offset", f"{np.abs(result['path']).max() * 1e6:.3f} uV",
-         np.abs(result["path"]).max() <= LEAK_MAX),
+        ("worst CM error", f"{cm * 1e3:.4f} mV", cm <= CM_MAX),
+        ("worst step error", f"{step * 100:.4f} %", step <= STEP_TOL),
+        ("vref current", f"{current * 1e6:.4f} uA", current <= CURRENT_MAX),
+        ("switch path offset", f"{path * 1e6:.3f} uV", path <= LEAK_MAX),
         ("tap shift with code", f"{result['spread'] * 1e6:.3f} uV", result["spread"] <= LEAK_MAX),
     ]
     if "settle" in result:
-        checks.append(("settle time", f"{result['settle'] * 1e9:.0f} ns",
-                       result["settle"] <= SETTLE_MAX))
+        settle = result["settle"]
+        checks.append(("settle time", f"{settle * 1e9:.0f} ns", settle <= SETTLE_MAX))
     if result["corner"] == "tt":
         upper, lower = gen_divider.tap_voltages(taps)
+        codes = result["codes"]
         ideal = np.concatenate([np.array(upper)[codes], np.array(lower)[codes]])
         error = np.abs(np.concatenate([result["vp"], result["vn"]]) - ideal).max()
         checks.append(("output error to ideal", f"{error * 1e3:.4f} mV", error <= TAP_TOL))
@@ -163,6 +162,8 @@ def report(result, checks):
         print(f"{code:4d} {result['vp'][index]:10.6f} {result['vn'][index]:10.6f} "
               f"{result['cm'][index] * 1e3:9.4f} {result['dv'][index] * 1e3:10.4f} {step}")
     print(f"vcm {result['vcm'].mean():.6f} V")
+    ends = [(code, dv) for code, dv in zip(result["codes"], result["dv"]) if code in (0, 16, 31)]
+    print(", ".join(f"dV({code}) {dv * 1e3:.4f} mV" for code, dv in ends))
     for label, value, passed in checks:
         print(f"  {'pass' if passed else 'FAIL'}  {label:24s} {value}")
 
@@ -176,9 +177,18 @@ def main(argv=None):
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "divider",
                         help="run folder")
     parser.add_argument("--netlist", type=Path, default=NETLIST, help="divider netlist")
-    parser.add_argument("--corners", nargs="+", default=list(kit.CORNERS), choices=list(kit.CORNERS))
+    parser.add_argument("--corners", nargs="+", default=list(kit.CORNERS),
+                        choices=list(kit.CORNERS))
     args = parser.parse_args(argv)
 
+    try:
+        return check(args)
+    except kit.KitError as error:
+        print(f"FAIL  {error}")
+        return 1
+
+
+def check(args):
     failed = False
     head, slope = fit(args.folder)
     fitted = (abs(head / gen_divider.R_HEAD - 1) <= FIT_TOL

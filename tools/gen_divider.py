@@ -21,13 +21,13 @@ VCM      = VREF * 5 / 6
 DV_MID   = 0.2
 STEP     = 1.012
 TAPS     = 32
-CURRENT  = 2e-6
+CURRENT  = 3e-6
 
 # --------------------------------------------------------------------------------------------------
 # Resistor (sky130_fd_pr__res_high_po_0p35)
 # --------------------------------------------------------------------------------------------------
 # R = R_HEAD + R_PER_UM * l, fitted in ngspice at tt 27 C (tools/check_divider.py checks it).
-# R_HEAD alone is about 3 squares, more than the 500 ohm of a 1 mV tap step at 2 uA. Every tap
+# R_HEAD alone is about 3 squares, more than the 333 ohm of a 1 mV tap step at 3 uA. Every tap
 # segment is therefore split into parallel resistors at least L_TAP long.
 
 RESISTOR  = "sky130_fd_pr__res_high_po_0p35"
@@ -42,8 +42,8 @@ GRID      = 0.005
 # Switches and inverters
 # --------------------------------------------------------------------------------------------------
 
-SWITCH_N  = ("sky130_fd_pr__nfet_01v8_lvt", 0.42, 0.15)
-SWITCH_P  = ("sky130_fd_pr__pfet_01v8_lvt", 0.42, 0.35)
+SWITCH_N  = ("sky130_fd_pr__nfet_01v8_lvt", 1.0, 0.15)
+SWITCH_P  = ("sky130_fd_pr__pfet_01v8_lvt", 1.0, 0.35)
 INVERT_N  = ("sky130_fd_pr__nfet_01v8", 0.42, 0.15)
 INVERT_P  = ("sky130_fd_pr__pfet_01v8", 0.42, 0.15)
 DIFFUSION = 0.29
@@ -151,14 +151,16 @@ def tree(side, taps, bits, output):
     inputs = [f"t{side}{code}" for code in range(taps)]
     for level in range(bits):
         lines.append(f"* level {level}, trim{level}")
-        outputs = [output] if level == bits - 1 else [
-            f"{side}{level + 1}_{index}" for index in range(len(inputs) // 2)]
+        outputs = [f"{side}{level + 1}_{index}" for index in range(len(inputs) // 2)]
+        if level == bits - 1:
+            outputs = [output]
+        true, false = f"trim{level}", f"trimb{level}"
         for index, node in enumerate(inputs):
             out = outputs[index // 2]
-            on_n, on_p = (f"trim{level}", f"trimb{level}") if index % 2 else (f"trimb{level}", f"trim{level}")
+            gate_n, gate_p = (true, false) if index % 2 else (false, true)
             stem = f"XS{side.upper()}{level}_{index}"
-            lines.append(mos(f"{stem}N", out, on_n, node, "vss", SWITCH_N))
-            lines.append(mos(f"{stem}P", out, on_p, node, "vdd", SWITCH_P))
+            lines.append(mos(f"{stem}N", out, gate_n, node, "vss", SWITCH_N))
+            lines.append(mos(f"{stem}P", out, gate_p, node, "vdd", SWITCH_P))
         inputs = outputs
         lines.append("")
     return lines
@@ -238,7 +240,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Write the echtra_divider netlist.")
     parser.add_argument("--taps", type=tap_count, default=TAPS, help="codes per selector")
     parser.add_argument("--current", type=amperes, default=CURRENT, help="string current, A")
-    parser.add_argument("--output", type=Path, default=OUTPUT, help="netlist to write, - for stdout")
+    parser.add_argument("--output", type=Path, default=OUTPUT,
+                        help="netlist to write, - for stdout")
     args = parser.parse_args(argv)
 
     command = "python3 tools/gen_divider.py"

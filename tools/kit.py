@@ -126,6 +126,7 @@ def run(deck_text, folder, name="run", timeout=1800):
 def figures(log):
     """Every 'name = number' line of an ngspice output, last value wins."""
     found = {}
-    for match in re.finditer(r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)\s*$", log):
+    pattern = r"(?m)^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?[\d.]+(?:[eE][-+]?\d+)?)(?:\s+\w+=.*)?\s*$"
+    for match in re.finditer(pattern, log):
         found[match.group(1).lower()] = float(match.group(2))
     return found

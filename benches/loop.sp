@@ -1,0 +1,68 @@
+* ECHTRA loop: phase margin of the tuning loop
+* ==================================================================================================
+* loop.sp  Loop gain broken at vb by voltage and current injection
+* ==================================================================================================
+
+.include ../ip/echtra_core.spice
+.include ../ip/echtra_tune.spice
+.include ../ip/echtra_buf.spice
+.include supplies.spice
+
+* --------------------------------------------------------------------------------------------------
+* Pins and load
+* --------------------------------------------------------------------------------------------------
+.param code = 16
+.param bit0 = {code - 2*floor(code/2)}
+.param bit1 = {floor(code/2) - 2*floor(code/4)}
+.param bit2 = {floor(code/4) - 2*floor(code/8)}
+.param bit3 = {floor(code/8) - 2*floor(code/16)}
+.param bit4 = {floor(code/16) - 2*floor(code/32)}
+RT0   t0s   trim0 1k
+RT1   t1s   trim1 1k
+RT2   t2s   trim2 1k
+RT3   t3s   trim3 1k
+RT4   t4s   trim4 1k
+VIN   src   0 1.0
+RIN   src   vin 1k
+CADC  vout  0 2p
+
+* --------------------------------------------------------------------------------------------------
+* Top level, opened between vb and the replica cascodes
+* --------------------------------------------------------------------------------------------------
+* the same blocks and wire loads as ip/echtra.spice
+XCORE vin v1 vo vb vcp vdd 0 echtra_core
+XTUNE vref iref trim0 trim1 trim2 trim3 trim4 vb vbr vcp vdd 0 echtra_tune
+XBUF  vo vout iref vdd 0 echtra_buf
+CWVIN  vin  0 10f
+CWV1   v1   0 15f
+CWVO   vo   0 25f
+CWVB   vb   0 20f
+CWVCP  vcp  0 20f
+CWIREF iref 0 30f
+CWVOUT vout 0 10f
+
+* --------------------------------------------------------------------------------------------------
+* Injection
+* --------------------------------------------------------------------------------------------------
+VINJ  vbr   vb  dc 0 ac 1
+IINJ  0     vb  dc 0 ac 0
+
+.control
+* Middlebrook's voltage and current ratios, combined so neither side's impedance matters
+ac dec 40 100 1g
+let tv = -v(vb)/v(vbr)
+alter @VINJ[acmag] = 0
+alter @IINJ[acmag] = 1
+ac dec 40 100 1g
+let iload = -i(VINJ)
+let ti = (1 - iload)/iload
+let loop = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+let loop_db = db(loop)
+let loop_deg = 180/pi*cph(loop)
+meas ac loop_dc_db find loop_db at=100
+meas ac crossover_hz when loop_db=0 fall=1
+meas ac phase_deg find loop_deg when loop_db=0 fall=1
+let pm_deg = 180 + phase_deg
+print pm_deg
+.endc
+.end

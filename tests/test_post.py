@@ -1,0 +1,153 @@
+# ==================================================================================================
+# test_post.py  Figures from bench records
+# ==================================================================================================
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def post(bench, folder):
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), bench],
+                          env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                          capture_output=True, text=True)
+    figures = {}
+    for line in done.stdout.splitlines():
+        name, equals, value = line.partition(" = ")
+        if equals:
+            figures[name] = float(value)
+    return done.returncode, figures, done.stderr
+
+
+def write_pairs(path, time, *signals):
+    columns = []
+    for signal in signals:
+        columns += [time, signal]
+    np.savetxt(path, np.column_stack(columns), fmt="%.10e")
+
+
+# --------------------------------------------------------------------------------------------------
+# ac
+# --------------------------------------------------------------------------------------------------
+
+def butterworth(freq, fc, loss_db):
+    s = 1j * freq / fc
+    return 10 ** (loss_db / 20) / (s * s + math.sqrt(2) * s + 1)
+
+
+def write_ac(path, response, freq):
+    np.savetxt(path, np.column_stack([freq, response.real, response.imag]), fmt="%.12e")
+
+
+def test_ac_cutoff_and_gain(tmp_path):
+    freq = np.logspace(3, 8, 501)
+    write_ac(tmp_path / "ac.dat", butterworth(freq, 1.0e6, -0.6), freq)
+    code, figures, _ = post("ac", tmp_path)
+    assert code == 0
+    assert figures["fc_hz"] == pytest.approx(1.0e6, rel=1e-3)
+    assert figures["gain_10k_db"] == pytest.approx(-0.6, abs=0.01)
+
+
+def test_ac_without_file_fails(tmp_path):
+    code, figures, error = post("ac", tmp_path)
+    assert code == 1 and not figures and "ac.dat" in error
+
+
+# --------------------------------------------------------------------------------------------------
+# tran
+# --------------------------------------------------------------------------------------------------
+
+def test_tran_reads_third_not_second_harmonic(tmp_path):
+    time = np.linspace(0, 25e-6, 12501)
+    phase = 2 * math.pi * 200e3 * time
+    vout = 0.5 + 0.2 * np.sin(phase) + 0.2 * 10 ** (-30 / 20) * np.sin(2 * phase) \
+        + 0.2 * 10 ** (-45 / 20) * np.sin(3 * phase + 0.3)
+    write_pairs(tmp_path / "tran.dat", time, vout)
+    code, figures, _ = post("tran", tmp_path)
+    assert code == 0
+    assert figures["hd3_dbc"] == pytest.approx(-45, abs=0.1)
+    assert figures["hd2_dbc"] == pytest.approx(-30, abs=0.1)
+
+
+def test_tran_with_short_record_fails(tmp_path):
+    time = np.linspace(0, 4e-6, 200)
+    write_pairs(tmp_path / "tran.dat", time, np.sin(2 * math.pi * 200e3 * time))
+    code, _, error = post("tran", tmp_path)
+    assert code == 1 and "period" in error
+
+
+# --------------------------------------------------------------------------------------------------
+# function
+# --------------------------------------------------------------------------------------------------
+
+def function_record(tone, blocker, settle):
+    time = np.linspace(0, 60e-6, 60001)
+    vout = 0.5 + tone * np.sin(2 * math.pi * 200e3 * time) + blocker * np.sin(2 * math.pi * 4e6 * time)
+    vb = 0.7 - 0.7 * np.exp(-np.maximum(time - 1e-6, 0) / (settle / math.log(100)))
+    vb[time < 1e-6] = 0
+    return time, vout, vb
+
+
+@pytest.mark.parametrize("tone, blocker", [(0.1, 0.01), (0.01, 0.1)])
+def test_function_rejection_keeps_its_sign(tmp_path, tone, blocker):
+    time, vout, vb = function_record(tone, blocker, 5e-6)
+    write_pairs(tmp_path / "function.dat", time, vout, vb)
+    code, figures, _ = post("function", tmp_path)
+    assert code == 0
+    assert figures["reject_db"] == pytest.approx(20 * math.log10(tone / blocker), abs=0.05)
+
+
+def test_function_settling_time(tmp_path):
+    time, vout, vb = function_record(0.1, 0.01, 8e-6)
+    write_pairs(tmp_path / "function.dat", time, vout, vb)
+    code, figures, _ = post("function", tmp_path)
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(8.0, rel=0.01)
+
+
+def test_function_garbled_record_fails(tmp_path):
+    (tmp_path / "function.dat").write_text((CASES / "post_function_garbled.dat").read_text())
+    code, figures, error = post("function", tmp_path)
+    assert code == 1 and not figures and "function.dat:2" in error
+
+
+# --------------------------------------------------------------------------------------------------
+# noise
+# --------------------------------------------------------------------------------------------------
+
+NOISE_LINES = """onoise_total = {total:.6e}
+inoise_total = 1.0e-03
+onoise_total.m.xdut.xcore.xg1.xm3.msky130_fd_pr__pfet_01v8_lvt = {first:.6e}
+onoise_total.m.xdut.xcore.xg1.xm3.msky130_fd_pr__pfet_01v8_lvt.id = {first:.6e}
+onoise_total.m.xdut.xbuf.xmf.msky130_fd_pr__nfet_01v8_lvt = {second:.6e}
+"""
+
+
+@pytest.mark.parametrize("first, second", [(150e-6, 80e-6), (80e-6, 150e-6)])
+def test_noise_total_range_and_core_share(tmp_path, first, second):
+    total = math.hypot(first, second)
+    (tmp_path / "noise.txt").write_text(NOISE_LINES.format(total=total, first=first, second=second))
+    code, figures, _ = post("noise", tmp_path)
+    assert code == 0
+    assert figures["vn_uvrms"] == pytest.approx(total * 1e6, rel=1e-5)
+    assert figures["dr_db"] == pytest.approx(20 * math.log10(0.4 / (2 * math.sqrt(2)) / total), abs=1e-3)
+    assert figures["core_share_pct"] == pytest.approx(100 * first ** 2 / total ** 2, rel=1e-3)
+
+
+def test_noise_without_total_fails(tmp_path):
+    (tmp_path / "noise.txt").write_text("inoise_total = 1.0e-03\n")
+    code, _, error = post("noise", tmp_path)
+    assert code == 1 and "onoise_total" in error
+
+
+def test_unknown_bench_fails(tmp_path):
+    code, _, error = post("nobench", tmp_path)
+    assert code == 2 and "usage" in error

@@ -1,0 +1,89 @@
+#!/usr/bin/env python3
+# ==================================================================================================
+# crossings.py  Shortest benches at the corner crossings
+# ==================================================================================================
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import kit  # noqa: E402
+
+# name: process, temp, vdd, res, cap
+CROSSINGS = {
+    "ss_hot_low":        ("ss", 85,  1.7, "high", "high"),
+    "ff_hot_low":        ("ff", 85,  1.7, "low",  "low"),
+    "ss_cold_passive_low": ("ss", -40, 1.7, "low",  "low"),
+    "ff_hot_passive_high": ("ff", 85,  1.9, "high", "high"),
+}
+
+# bench: deck, post argument or None
+BENCHES = {
+    "ac":   ("benches/ac.sp",   "ac"),
+    "tran": ("benches/tran.sp", "tran"),
+    "loop": ("benches/loop.sp", None),
+}
+
+
+def expand(deck_path):
+    """Deck text with every .include made absolute, so it runs from any folder."""
+    lines = []
+    for line in deck_path.read_text().splitlines():
+        match = re.match(r"(?i)^\.include\s+(\S+)", line)
+        if match:
+            line = f".include {(deck_path.parent / match.group(1)).resolve()}"
+        lines.append(line)
+    return "\n".join(lines[1:]) + "\n"
+
+
+def run(crossing, bench, out):
+    process, temp, vdd, res, cap = CROSSINGS[crossing]
+    deck, post = BENCHES[bench]
+    folder = out / crossing / bench
+    header = kit.header(process=process, temp=temp, vdd=vdd, res=res, cap=cap)
+    log = kit.run(header + expand(ROOT / deck), folder, name="run")
+    found = kit.figures(log)
+    if post:
+        done = subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), post],
+                              env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                              capture_output=True, text=True)
+        if done.returncode != 0:
+            raise kit.KitError(f"{crossing} {bench}: {done.stderr.strip()}")
+        found.update(kit.figures(done.stdout))
+    return crossing, bench, found
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/crossings")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 2)
+    args = parser.parse_args()
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
+    out = Path(args.out)
+
+    jobs = [(crossing, bench) for crossing in CROSSINGS for bench in BENCHES]
+    failures = 0
+    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
+        futures = [pool.submit(run, crossing, bench, out) for crossing, bench in jobs]
+        for future in futures:
+            try:
+                crossing, bench, found = future.result()
+            except kit.KitError as error:
+                failures += 1
+                print(f"FAILED {error}")
+                continue
+            process, temp, vdd, res, cap = CROSSINGS[crossing]
+            shown = ", ".join(f"{name}={value:.5g}" for name, value in sorted(found.items()))
+            print(f"{crossing} ({process}, {temp} C, {vdd} V, res {res}, cap {cap}) {bench}: {shown}")
+    return 1 if failures else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
