@@ -1,27 +1,8 @@
 * ==================================================================================================
-* fixture.spice  ECHTRA testbench pins and load
+* fixture.spice  ECHTRA under test with its pins and load
 * ==================================================================================================
 
 .include ../ip/echtra.spice
+.include pins.spice
 
-* --------------------------------------------------------------------------------------------------
-* Trim pins through 1 kOhm
-* --------------------------------------------------------------------------------------------------
-.param code = 16
-.param bit0 = {code - 2*floor(code/2)}
-.param bit1 = {floor(code/2) - 2*floor(code/4)}
-.param bit2 = {floor(code/4) - 2*floor(code/8)}
-.param bit3 = {floor(code/8) - 2*floor(code/16)}
-.param bit4 = {floor(code/16) - 2*floor(code/32)}
-RT0   t0s   trim0 1k
-RT1   t1s   trim1 1k
-RT2   t2s   trim2 1k
-RT3   t3s   trim3 1k
-RT4   t4s   trim4 1k
-
-* --------------------------------------------------------------------------------------------------
-* Device under test
-* --------------------------------------------------------------------------------------------------
-RIN   src   vin 1k
 XDUT  vin vout vref iref trim0 trim1 trim2 trim3 trim4 vdd 0 echtra
-CADC  vout  0 2p

@@ -6,25 +6,9 @@
 .include ../ip/echtra_core.spice
 .include ../ip/echtra_tune.spice
 .include ../ip/echtra_buf.spice
+.include pins.spice
 .include supplies.spice
-
-* --------------------------------------------------------------------------------------------------
-* Pins and load
-* --------------------------------------------------------------------------------------------------
-.param code = 16
-.param bit0 = {code - 2*floor(code/2)}
-.param bit1 = {floor(code/2) - 2*floor(code/4)}
-.param bit2 = {floor(code/4) - 2*floor(code/8)}
-.param bit3 = {floor(code/8) - 2*floor(code/16)}
-.param bit4 = {floor(code/16) - 2*floor(code/32)}
-RT0   t0s   trim0 1k
-RT1   t1s   trim1 1k
-RT2   t2s   trim2 1k
-RT3   t3s   trim3 1k
-RT4   t4s   trim4 1k
 VIN   src   0 1.0
-RIN   src   vin 1k
-CADC  vout  0 2p
 
 * --------------------------------------------------------------------------------------------------
 * Top level, opened between vb and the replica cascodes

@@ -8,7 +8,7 @@
 * Follower
 * --------------------------------------------------------------------------------------------------
 * The body is tied to the source in an isolated p-well, so the gain loses no body effect.
-* gm 0.90 mS at 40 uA, gm/ID 23 (nfet_01v8_lvt, L 0.35, weak inversion); pole near 70 MHz into 2 pF
+* 40 uA at gm/ID 22.5 (nfet_01v8_lvt tt table, L 0.35, VDS 0.9), gm 0.90 mS, pole near 70 MHz into 2 pF
 XMF  vdd in out out sky130_fd_pr__nfet_01v8_lvt w=100 l=0.35 ad=14.5 as=17.4 pd=2.9 ps=23.48 nf=10
 
 * p-well to deep n-well junction under the follower, 14 um x 14 um
@@ -17,7 +17,7 @@ XDW  out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=196 perim=56
 * --------------------------------------------------------------------------------------------------
 * Current sink
 * --------------------------------------------------------------------------------------------------
-* four units of the 10 uA bias device, vdsat 0.12 V, so 0.23 V at vout holds saturation at ss
+* four 10 uA bias units, gm/ID 13.3, vdsat 0.14 V (nfet_01v8 tt table, L 2, VDS 0.4)
 XMS1 out vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 XMS2 out vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 XMS3 out vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1

@@ -7,11 +7,13 @@
 * --------------------------------------------------------------------------------------------------
 * First stage
 * --------------------------------------------------------------------------------------------------
-* low gm/ID pair, gm 32 uS at 5 uA, keeps the loop's crossover near 1 MHz with a small Cc
+* 5 uA at gm/ID 6.5 (nfet_01v8_lvt tt table, L 4, VDS 0.4): a low gm of 33 uS sets the
+* loop's crossover with a small Cc
 XM1  d1   inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XM2  o1   inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
-* lvt load, so d1 stays above the pair's saturation at ss, -40 C and 1.7 V
+* gm/ID 6.6, vdsat 0.28 V (pfet_01v8_lvt tt table, L 2, VSD 0.9); lvt keeps d1 above the
+* pair's saturation at ss, -40 C and 1.7 V
 XM3  d1   d1  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XM4  o1   d1  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 

@@ -16,16 +16,18 @@ XDIV vref vp vn vcm trim0 trim1 trim2 trim3 trim4 vdd vss echtra_divider
 * --------------------------------------------------------------------------------------------------
 * Bias
 * --------------------------------------------------------------------------------------------------
-* iref lands on a 10 uA unit; every nfet_01v8 W 8 L 2 at iref copies it (vdsat 0.12 V)
+* iref lands on a 10 uA unit that every nfet_01v8 W 8 L 2 on iref copies
+* (gm/ID 13.3, vdsat 0.14 V, nfet_01v8 tt table, L 2, VDS 0.4)
 XMB   iref iref vss vss sky130_fd_pr__nfet_01v8     w=8  l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 
-* vcp: a diode at the mirror's current density less 10 uA through Rcp, so the
-* cascoded mirrors keep about 0.27 V across their lower devices at every corner
+* vcp: a diode at the mirrors' current density (gm/ID 9.6, pfet_01v8_lvt tt table, L 1) less
+* 10 uA through Rcp, so the cascoded mirrors keep about 0.27 V across their lower devices
 XMCP  ca   ca   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9  as=2.9  pd=20.58 ps=20.58 nf=1
 XRCP  ca   vcp  vss     sky130_fd_pr__res_high_po_0p35 l=30
 XMCS  vcp  iref vss vss sky130_fd_pr__nfet_01v8     w=8  l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 
 * Iref' = 2/3 of a unit into X; the filter's G follows Iref'/dV
+* units at gm/ID 4.4 (pfet_01v8_lvt tt table, L 4, VSD 0.9), deep in strong inversion for matching
 XMRS  rs   iref vss vss sky130_fd_pr__nfet_01v8     w=8  l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 XMRD1 rs   rs   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2  l=4 ad=0.58 as=0.58 pd=4.58  ps=4.58  nf=1
 XMRD2 rs   rs   vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2  l=4 ad=0.58 as=0.58 pd=4.58  ps=4.58  nf=1
@@ -44,6 +46,7 @@ XR1P  srp  vp   vss vss sky130_fd_pr__nfet_01v8_lvt w=4  l=4 ad=1.16  as=1.16  p
 XR2P  x    vbr  srp vss sky130_fd_pr__nfet_01v8_lvt w=45 l=1 ad=13.05 as=13.05 pd=90.58 ps=90.58 nf=1
 
 * mirror at the main mirror's density, 125 um2 a device for matching
+* (gm/ID 10, vdsat 0.18 V, pfet_01v8_lvt tt table, L 2, VSD 0.4)
 XR3   rpin rmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
 XR4   rpo  rmir vdd vdd sky130_fd_pr__pfet_01v8_lvt w=50 l=2.5 ad=14.5 as=14.5 pd=100.58 ps=100.58 nf=1
 XR5   rmir vcp  rpin vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
