@@ -8,7 +8,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 GMID    := build/gmid/.built
 
-.PHONY: all gmid divider sim test pytest signoff crossings clean
+.PHONY: all gmid divider check-divider sim test pytest signoff crossings clean
 
 all: gmid
 
@@ -57,6 +57,10 @@ signoff:
 
 crossings: all
 	$(PYTHON) tools/crossings.py
+
+# every trim code at tt, ss and ff; about 14 minutes
+check-divider:
+	$(PYTHON) tools/check_divider.py
 
 clean:
 	rm -rf build

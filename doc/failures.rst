@@ -64,10 +64,11 @@ against chord and the cascodes' different drain voltages). Because the trim rang
 minus 17 to 20%, the 27 C trim search ends on code 31 at ss, so the trimmed rows and the HD3 row
 at the trimmed code give no figure there.
 
-2.2 Supply sensitivity of the cutoff
-------------------------------------
+2.2 Supply and temperature sensitivity of the cutoff
+----------------------------------------------------
 
-At tt and 85 C the trimmed cutoff moved from 0.997 MHz at 1.7 V to 1.041 MHz at 1.9 V, and at
-tt, -40 C and 1.7 V it read 0.938 MHz against the 0.94 MHz limit (trim bench, tt corner, before
-the Iref' ratio was set to 2/3). The cause is not yet isolated. The vcp bias follows vdd through
-one diode and a resistor, and the replica and main mirrors sit at different drain voltages.
+With the code trimmed at 27 C and 1.8 V, the cutoff at tt reads 0.972 MHz at 1.7 V and
+1.024 MHz at 1.9 V (27 C), and 0.937 MHz at -40 C and 1.7 V against the 0.94 MHz limit. ff
+behaves alike (0.939 MHz at -40 C and 1.7 V). The supply moves the cutoff by about 2.6% for
+0.1 V. The cause is not yet isolated. The vcp bias follows vdd through one diode and a resistor,
+and the replica and main mirrors sit at different drain voltages.
