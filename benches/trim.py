@@ -5,7 +5,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -18,7 +17,7 @@ TRIM_TEMP = 27
 TRIM_VDD  = 1.8
 TARGET_HZ = 1e6
 
-# bench measured after the search: deck, figure names taken from its post
+# benches that can follow the search; each has a post step of the same name
 FINAL = {
     "ac":   "benches/ac.sp",
     "tran": "benches/tran.sp",
@@ -61,22 +60,12 @@ def deck(bench_path, header, netlist, code):
     body, count = re.subn(r"(?m)^\.param\s+code\s*=\s*\S+", f".param code = {code}", body)
     if count != 1:
         raise TrimError(f"{bench_path.name} sets no single trim code")
-    title, _, rest = body.partition("\n")
-    return header.rstrip() + "\n" + rest
+    return header.rstrip() + "\n" + body.partition("\n")[2]
 
 
 def simulate(bench, header, netlist, code, folder):
-    """One bench at one code; its post figures."""
-    folder.mkdir(parents=True, exist_ok=True)
-    log = kit.run(deck(ROOT / FINAL[bench], header, netlist, code), folder, name="run")
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), bench],
-                          env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise TrimError(done.stderr.strip() or f"post.py {bench} failed")
-    found = kit.figures(log)
-    found.update(kit.figures(done.stdout))
-    return found
+    """One bench at one code, with its post figures."""
+    return kit.run_bench(deck(ROOT / FINAL[bench], header, netlist, code), folder, post=bench)
 
 
 def main(argv):

@@ -76,3 +76,9 @@ def test_failed_run_raises(tmp_path):
 def test_run_returns_output(tmp_path):
     deck = "* divider\nV1 a 0 2\nR1 a b 1k\nR2 b 0 3k\n.control\nop\nlet vb = v(b)\nprint vb\n.endc\n.end\n"
     assert kit.figures(kit.run(deck, tmp_path))["vb"] == pytest.approx(1.5)
+
+
+def test_failed_post_step_raises(tmp_path):
+    deck = "* divider\nV1 a 0 2\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
+    with pytest.raises(kit.KitError):
+        kit.run_bench(deck, tmp_path, post="ac")

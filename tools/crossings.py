@@ -6,7 +6,6 @@
 import argparse
 import os
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -45,17 +44,11 @@ def expand(deck_path):
 def run(crossing, bench, out):
     process, temp, vdd, res, cap = CROSSINGS[crossing]
     deck, post = BENCHES[bench]
-    folder = out / crossing / bench
     header = kit.header(process=process, temp=temp, vdd=vdd, res=res, cap=cap)
-    log = kit.run(header + expand(ROOT / deck), folder, name="run")
-    found = kit.figures(log)
-    if post:
-        done = subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), post],
-                              env=dict(os.environ, SIGNOFF_DIR=str(folder)),
-                              capture_output=True, text=True)
-        if done.returncode != 0:
-            raise kit.KitError(f"{crossing} {bench}: {done.stderr.strip()}")
-        found.update(kit.figures(done.stdout))
+    try:
+        found = kit.run_bench(header + expand(ROOT / deck), out / crossing / bench, post=post)
+    except kit.KitError as error:
+        raise kit.KitError(f"{crossing} {bench}: {error}") from error
     return crossing, bench, found
 
 

@@ -6,6 +6,7 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -121,6 +122,22 @@ def run(deck_text, folder, name="run", timeout=1800):
         where = failed.group(0) if failed else f"exit {done.returncode}"
         raise KitError(f"ngspice failed on {deck}: {where}")
     return log
+
+
+def run_bench(deck_text, folder, post=None):
+    """Run a deck and, if named, its post step in benches/post.py; their figures together."""
+    folder = Path(folder)
+    log = run(deck_text, folder, name="run")
+    found = figures(log)
+    if post:
+        script = Path(__file__).resolve().parent.parent / "benches" / "post.py"
+        done = subprocess.run([sys.executable, str(script), post],
+                              env=dict(os.environ, SIGNOFF_DIR=str(folder)),
+                              capture_output=True, text=True)
+        if done.returncode != 0:
+            raise KitError(done.stderr.strip() or f"post.py {post} failed in {folder}")
+        found.update(figures(done.stdout))
+    return found
 
 
 def figures(log):
