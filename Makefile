@@ -2,28 +2,46 @@
 # Makefile  ECHTRA build, simulation and sign-off
 # ==================================================================================================
 
-PYTHON  ?= python3
+VENV    := build/venv
+PYTHON  := $(VENV)/bin/python
 SIGNOFF ?= signoff
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 GMID    := build/gmid/.built
+CORE_GDS := build/gds/echtra_core.gds
 
-.PHONY: all gmid divider check-divider sim test pytest signoff crossings clean
+.PHONY: all venv gmid layout divider check-divider sim test pytest signoff crossings mismatch convergence \
+        probe clean
 
-all: gmid
+# signoff runs the benches' post steps with python3 from PATH, so the venv leads it
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+all: venv gmid layout
 
 # --------------------------------------------------------------------------------------------------
 # Build
 # --------------------------------------------------------------------------------------------------
 
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	touch $@
+
 gmid: $(GMID)
 
-$(GMID): tools/gmid.py tools/kit.py
+$(GMID): tools/gmid.py tools/kit.py $(VENV)/.installed
 	$(PYTHON) tools/gmid.py build --out build/gmid
 	touch $@
 
+layout: $(CORE_GDS)
+
+$(CORE_GDS): layout/echtra_core.py $(VENV)/.installed
+	$(PYTHON) layout/echtra_core.py
+
 # ip/echtra_divider.spice is generated and committed; this rewrites it
-divider:
+divider: venv
 	$(PYTHON) tools/gen_divider.py
 
 # --------------------------------------------------------------------------------------------------
@@ -39,7 +57,7 @@ sim: all
 
 test: all pytest signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -58,8 +76,23 @@ signoff:
 crossings: all
 	$(PYTHON) tools/crossings.py
 
+# 60 seeds at tt and 20 at ss and ff, ac and tran; writes doc/mismatch.rst
+mismatch: all
+	$(PYTHON) tools/mismatch.py
+
+# every transient bench by method and step at tt, ss and ff; writes doc/convergence.rst
+convergence: all
+	$(PYTHON) tools/convergence.py
+
+# replica, Iref' and element G at each corner and supply, from the schematic
+probe: all
+	@for corner in tt ss ff; do \
+	    $(SIGNOFF) sim signoff/echtra.toml probe --schematic --corner $$corner --at vdd=1.7,1.8,1.9 \
+	        || exit 1; \
+	done
+
 # every trim code at tt, ss and ff; about 14 minutes
-check-divider:
+check-divider: venv
 	$(PYTHON) tools/check_divider.py
 
 clean:

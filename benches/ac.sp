@@ -9,6 +9,6 @@ VIN   src   0 dc 1.0 ac 1
 
 .control
 ac dec 100 1k 100meg
-wrdata ac.dat v(vout)
+wrdata ac.dat v(vout) v(xdut.vo)
 .endc
 .end

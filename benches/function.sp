@@ -25,8 +25,8 @@ VTONE src   mix sin(1.0 0.1 200k)
 VBLK  mix   0   sin(0 0.1 4meg)
 
 .control
-save v(vout) v(xdut.vb)
+save v(vout) v(xdut.vb) v(xdut.xtune.xrpa.s)
 tran 2n 60u 0 5n
-wrdata function.dat v(vout) v(xdut.vb)
+wrdata function.dat v(vout) v(xdut.vb) v(xdut.xtune.xrpa.s)
 .endc
 .end

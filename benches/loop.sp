@@ -3,9 +3,7 @@
 * loop.sp  Loop gain broken at vb by voltage and current injection
 * ==================================================================================================
 
-.include ../ip/echtra_core.spice
-.include ../ip/echtra_tune.spice
-.include ../ip/echtra_buf.spice
+.include ../ip/echtra.spice
 .include pins.spice
 .include supplies.spice
 VIN   src   0 1.0
@@ -13,17 +11,11 @@ VIN   src   0 1.0
 * --------------------------------------------------------------------------------------------------
 * Top level, opened between vb and the replica cascodes
 * --------------------------------------------------------------------------------------------------
-* the same blocks and wire loads as ip/echtra.spice
-XCORE vin v1 vo vb vcp vdd 0 echtra_core
-XTUNE vref iref trim0 trim1 trim2 trim3 trim4 vb vbr vcp vdd 0 echtra_tune
-XBUF  vo vout iref vdd 0 echtra_buf
-CWVIN  vin  0 10f
-CWV1   v1   0 15f
-CWVO   vo   0 25f
-CWVB   vb   0 20f
-CWVCP  vcp  0 20f
-CWIREF iref 0 30f
-CWVOUT vout 0 10f
+* the blocks of ip/echtra.spice, with its wire loads
+XCORE  vin v1 vo vb vbc vcp vdd 0 echtra_core
+XTUNE  vref iref trim0 trim1 trim2 trim3 trim4 vb vbr vbc vcp vdd 0 echtra_tune
+XBUF   vo vout iref vdd 0 echtra_buf
+XWIRES vin vo vb vbc vcp iref vout 0 echtra_wires
 
 * --------------------------------------------------------------------------------------------------
 * Injection

@@ -17,6 +17,8 @@ FULL_SCALE_RMS = 0.4 / (2 * math.sqrt(2))
 TONE_HZ        = 200e3
 BLOCKER_HZ     = 4e6
 RAMP_END       = 1e-6
+LATE_END       = 21e-6
+SETTLE_BAND    = 0.01
 
 
 def folder():
@@ -37,8 +39,20 @@ def show(name, value, digits=6):
 # --------------------------------------------------------------------------------------------------
 
 def ac(where):
-    data = measure.read_wrdata(where / "ac.dat", ["vout"], complex_data=True)
+    data = measure.read_wrdata(where / "ac.dat", ["vout", "vo"], complex_data=True)
     gain = 20 * np.log10(np.abs(data["vout"]))
+    show("fc_hz", measure.cutoff(data["x"], gain))
+    show("gain_10k_db", measure.gain_at(data["x"], gain, 10e3))
+
+    # Q at the core's output, so the buffer's pole does not bias it
+    f0, q = measure.resonance(data["x"], data["vo"])
+    show("f0_hz", f0)
+    show("q", q)
+
+
+def core(where):
+    data = measure.read_wrdata(where / "core.dat", ["vo"], complex_data=True)
+    gain = 20 * np.log10(np.abs(data["vo"]))
     show("fc_hz", measure.cutoff(data["x"], gain))
     show("gain_10k_db", measure.gain_at(data["x"], gain, 10e3))
 
@@ -49,15 +63,25 @@ def tran(where):
     show("hd2_dbc", measure.harmonic_dbc(data["x"], data["vout"], TONE_HZ, harmonic=2, periods=2))
 
 
+def settling(data, start):
+    """vb and the replica's Vds1, each to 1% of its final value."""
+    show("settle_us", 1e6 * measure.settle_time(data["x"], data["vb"], start, SETTLE_BAND))
+    show("vds1_settle_us", 1e6 * measure.settle_time(data["x"], data["vds1"], start, SETTLE_BAND))
+
+
 def function(where):
-    data = measure.read_wrdata(where / "function.dat", ["vout", "vb"])
+    data = measure.read_wrdata(where / "function.dat", ["vout", "vb", "vds1"])
     time = data["x"]
 
     # the 4 MHz blocker is the 20th multiple of the 200 kHz tone, so one coherent DFT takes both
     blocker = measure.harmonic_dbc(time, data["vout"], TONE_HZ, harmonic=round(BLOCKER_HZ / TONE_HZ),
                                    periods=2)
     show("reject_db", -blocker)
-    show("settle_us", 1e6 * measure.settle_time(time, data["vb"], RAMP_END, tolerance=0.01))
+    settling(data, RAMP_END)
+
+
+def late(where):
+    settling(measure.read_wrdata(where / "late.dat", ["vb", "vds1"]), LATE_END)
 
 
 def noise(where):
@@ -84,7 +108,8 @@ def noise(where):
         print(f"contributor {rank}: {name} {100 * power / vn ** 2:.3g} %")
 
 
-BENCHES = {"ac": ac, "tran": tran, "function": function, "noise": noise}
+BENCHES = {"ac": ac, "core": core, "tran": tran, "function": function, "late": late,
+           "noise": noise}
 
 
 def main(argv):

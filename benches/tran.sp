@@ -17,20 +17,11 @@ XPRB  pd pg 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8
 
 .control
 save v(vout) v(vin) v(vdd) v(vref) v(iref) v(xdut.v1) v(xdut.vo)
-+ v(xdut.xcore.xg1.sp) v(xdut.xcore.xg1.sn) v(xdut.xcore.xg2.sp) v(xdut.xcore.xg2.sn)
++ v(xdut.xcore.xg1.xep.s) v(xdut.xcore.xg1.xen.s) v(xdut.xcore.xg2.xep.s) v(xdut.xcore.xg2.xen.s)
 + v(xdut.xtune.vp) v(xdut.xtune.vn) v(t0s) v(t1s) v(t2s) v(t3s) v(t4s)
 + i(VDD) i(VREF) i(VT0) i(VT1) i(VT2) i(VT3) i(VT4)
 
-* replica chord over dV beside the main element's tangent at the common mode
 op
-let rp = @m.xdut.xtune.xr1p.msky130_fd_pr__nfet_01v8_lvt[id]
-let rn = @m.xdut.xtune.xr1n.msky130_fd_pr__nfet_01v8_lvt[id]
-let g_replica_us = 1e6*(rp - rn)/(v(xdut.xtune.vp) - v(xdut.xtune.vn))
-let gm1 = @m.xdut.xcore.xg1.xm1p.msky130_fd_pr__nfet_01v8_lvt[gm]
-let gds1 = @m.xdut.xcore.xg1.xm1p.msky130_fd_pr__nfet_01v8_lvt[gds]
-let gc2 = @m.xdut.xcore.xg1.xm2p.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xcore.xg1.xm2p.msky130_fd_pr__nfet_01v8_lvt[gmbs] + @m.xdut.xcore.xg1.xm2p.msky130_fd_pr__nfet_01v8_lvt[gds]
-let g_main_us = 1e6*gm1*gc2/(gc2 + gds1)
-print g_replica_us g_main_us
 let vt = @m.xprb.msky130_fd_pr__nfet_01v8_lvt[vth]
 set vt = "$&vt"
 print vt
@@ -47,14 +38,14 @@ let power_mw = power_w*1e3
 print power_mw
 
 * margins over the last two periods, the least at the input trough
-let m_g1p = v(vin) - $vt - v(xdut.xcore.xg1.sp)
-let m_g1n = v(xdut.vo) - $vt - v(xdut.xcore.xg1.sn)
-let m_g2p = v(xdut.v1) - $vt - v(xdut.xcore.xg2.sp)
-let m_g2n = v(xdut.vo) - $vt - v(xdut.xcore.xg2.sn)
+let m_g1p = v(vin) - $vt - v(xdut.xcore.xg1.xep.s)
+let m_g1n = v(xdut.vo) - $vt - v(xdut.xcore.xg1.xen.s)
+let m_g2p = v(xdut.v1) - $vt - v(xdut.xcore.xg2.xep.s)
+let m_g2n = v(xdut.vo) - $vt - v(xdut.xcore.xg2.xen.s)
 meas tran margin_g1p_v min m_g1p from=15u to=25u
 meas tran margin_g1n_v min m_g1n from=15u to=25u
 meas tran margin_g2p_v min m_g2p from=15u to=25u
 meas tran margin_g2n_v min m_g2n from=15u to=25u
-meas tran vds1_g1p_v max v(xdut.xcore.xg1.sp) from=15u to=25u
+meas tran vds1_g1p_v max v(xdut.xcore.xg1.xep.s) from=15u to=25u
 .endc
 .end

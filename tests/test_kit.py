@@ -82,3 +82,16 @@ def test_failed_post_step_raises(tmp_path):
     deck = "* divider\nV1 a 0 2\nR1 a 0 1k\n.control\nop\n.endc\n.end\n"
     with pytest.raises(kit.KitError):
         kit.run_bench(deck, tmp_path, post="ac")
+
+
+def test_bench_text_drops_the_title_and_anchors_includes(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("* title\n.include fixture.spice\nV1 a 0 1\n")
+    text = kit.bench_text(deck)
+    assert "* title" not in text
+    assert f".include {tmp_path / 'fixture.spice'}" in text and "V1 a 0 1" in text
+
+
+def test_bench_text_without_deck_fails(tmp_path):
+    with pytest.raises(kit.KitError, match="no bench deck"):
+        kit.bench_text(tmp_path / "absent.sp")

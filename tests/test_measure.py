@@ -14,7 +14,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 from measure import (MeasureError, average_power, cutoff, gain_at, harmonic_dbc,  # noqa: E402
-                     read_wrdata, settle_time, trim_search, worst)
+                     read_wrdata, resonance, settle_time, trim_search, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -188,6 +188,49 @@ def test_cutoff_no_crossing_file():
 def test_cutoff_bad_input(freq, gain, ref, message):
     with pytest.raises(MeasureError, match=message):
         cutoff(freq, gain, ref_freq=ref)
+
+
+def biquad(freq, f0, q, gain=0.93):
+    s = 1j * freq / f0
+    return gain / (s * s + s / q + 1)
+
+
+@pytest.mark.parametrize("q", [0.5, 0.707, 0.745, 1.3])
+def test_resonance_of_biquads(q):
+    freq = np.logspace(3, 8, 501)
+    f0, found = resonance(freq, biquad(freq, 1.1e6, q))
+    assert f0 == pytest.approx(1.1e6, rel=1e-3)
+    assert found == pytest.approx(q, rel=2e-3)
+
+
+def test_resonance_ignores_passband_loss_and_later_poles():
+    # A pole at 60 MHz lags 1 degree at f0, which moves f0 down by about 1.2% at Q 0.707.
+    freq = np.logspace(3, 9, 601)
+    f0, q = resonance(freq, biquad(freq, 1e6, 0.707, gain=0.5) / (1 + 1j * freq / 60e6))
+    assert f0 == pytest.approx(0.988e6, rel=5e-3)
+    assert 0.70 < q < 0.73
+
+
+def test_resonance_without_90_degrees_fails():
+    freq = np.logspace(3, 8, 101)
+    with pytest.raises(MeasureError, match="90 degrees"):
+        resonance(freq, 1 / (1 + 1j * freq / 1e6))
+
+
+def test_resonance_of_inverted_response_fails():
+    freq = np.logspace(3, 8, 501)
+    with pytest.raises(MeasureError, match="90 degrees"):
+        resonance(freq, -biquad(freq, 1e6, 0.707))
+
+
+@pytest.mark.parametrize("response, message", [
+    (np.full(101, np.nan), "NaN"),
+    (np.zeros(101), "zero"),
+    (np.ones(50), "points"),
+])
+def test_resonance_bad_input(response, message):
+    with pytest.raises(MeasureError, match=message):
+        resonance(np.logspace(3, 8, 101), response)
 
 
 def test_gain_at_log_frequency():

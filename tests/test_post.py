@@ -43,17 +43,40 @@ def butterworth(freq, fc, loss_db):
     return 10 ** (loss_db / 20) / (s * s + math.sqrt(2) * s + 1)
 
 
-def write_ac(path, response, freq):
-    np.savetxt(path, np.column_stack([freq, response.real, response.imag]), fmt="%.12e")
+def write_ac(path, freq, *responses):
+    columns = []
+    for response in responses:
+        columns += [freq, response.real, response.imag]
+    np.savetxt(path, np.column_stack(columns), fmt="%.12e")
 
 
-def test_ac_cutoff_and_gain(tmp_path):
+def test_ac_cutoff_gain_and_q(tmp_path):
+    # vout carries a buffer pole and loss; Q is read at vo, whose Q is 0.75
     freq = np.logspace(3, 8, 501)
-    write_ac(tmp_path / "ac.dat", butterworth(freq, 1.0e6, -0.6), freq)
+    s = 1j * freq / 1.0e6
+    vo = 1 / (s * s + s / 0.75 + 1)
+    write_ac(tmp_path / "ac.dat", freq, butterworth(freq, 1.0e6, -0.6), vo)
     code, figures, _ = post("ac", tmp_path)
     assert code == 0
     assert figures["fc_hz"] == pytest.approx(1.0e6, rel=1e-3)
     assert figures["gain_10k_db"] == pytest.approx(-0.6, abs=0.01)
+    assert figures["q"] == pytest.approx(0.75, rel=2e-3)
+    assert figures["f0_hz"] == pytest.approx(1.0e6, rel=1e-3)
+
+
+def test_core_reads_the_core_output(tmp_path):
+    freq = np.logspace(3, 8, 501)
+    write_ac(tmp_path / "core.dat", freq, butterworth(freq, 0.9e6, -0.2))
+    code, figures, _ = post("core", tmp_path)
+    assert code == 0
+    assert figures["fc_hz"] == pytest.approx(0.9e6, rel=1e-3)
+
+
+def test_ac_without_vo_fails(tmp_path):
+    freq = np.logspace(3, 8, 501)
+    write_ac(tmp_path / "ac.dat", freq, butterworth(freq, 1.0e6, -0.6))
+    code, figures, error = post("ac", tmp_path)
+    assert code == 1 and "columns" in error
 
 
 def test_ac_without_file_fails(tmp_path):
@@ -88,29 +111,64 @@ def test_tran_with_short_record_fails(tmp_path):
 # function
 # --------------------------------------------------------------------------------------------------
 
-def function_record(tone, blocker, settle):
+def rising(time, final, start, settle):
+    """Reaches 1% of final at start + settle."""
+    value = final - final * np.exp(-np.maximum(time - start, 0) / (settle / math.log(100)))
+    value[time < start] = 0
+    return value
+
+
+def function_record(tone, blocker, settle, vds1_settle=3e-6):
     time = np.linspace(0, 60e-6, 60001)
     vout = 0.5 + tone * np.sin(2 * math.pi * 200e3 * time) + blocker * np.sin(2 * math.pi * 4e6 * time)
-    vb = 0.7 - 0.7 * np.exp(-np.maximum(time - 1e-6, 0) / (settle / math.log(100)))
-    vb[time < 1e-6] = 0
-    return time, vout, vb
+    return time, vout, rising(time, 0.7, 1e-6, settle), rising(time, 0.12, 1e-6, vds1_settle)
 
 
 @pytest.mark.parametrize("tone, blocker", [(0.1, 0.01), (0.01, 0.1)])
 def test_function_rejection_keeps_its_sign(tmp_path, tone, blocker):
-    time, vout, vb = function_record(tone, blocker, 5e-6)
-    write_pairs(tmp_path / "function.dat", time, vout, vb)
+    write_pairs(tmp_path / "function.dat", *function_record(tone, blocker, 5e-6))
     code, figures, _ = post("function", tmp_path)
     assert code == 0
     assert figures["reject_db"] == pytest.approx(20 * math.log10(tone / blocker), abs=0.05)
 
 
-def test_function_settling_time(tmp_path):
-    time, vout, vb = function_record(0.1, 0.01, 8e-6)
-    write_pairs(tmp_path / "function.dat", time, vout, vb)
+@pytest.mark.parametrize("settle, vds1_settle", [(8e-6, 3e-6), (3e-6, 8e-6)])
+def test_function_settling_times(tmp_path, settle, vds1_settle):
+    write_pairs(tmp_path / "function.dat", *function_record(0.1, 0.01, settle, vds1_settle))
     code, figures, _ = post("function", tmp_path)
     assert code == 0
-    assert figures["settle_us"] == pytest.approx(8.0, rel=0.01)
+    assert figures["settle_us"] == pytest.approx(settle * 1e6, rel=0.01)
+    assert figures["vds1_settle_us"] == pytest.approx(vds1_settle * 1e6, rel=0.01)
+
+
+def test_function_without_vds1_fails(tmp_path):
+    time, vout, vb, _ = function_record(0.1, 0.01, 5e-6)
+    write_pairs(tmp_path / "function.dat", time, vout, vb)
+    code, figures, error = post("function", tmp_path)
+    assert code == 1 and not figures and "columns" in error
+
+
+# --------------------------------------------------------------------------------------------------
+# late
+# --------------------------------------------------------------------------------------------------
+
+def test_late_settles_from_the_references(tmp_path):
+    # Settling counts from 21 us, when the last reference has arrived, not from the supply.
+    time = np.linspace(0, 80e-6, 80001)
+    write_pairs(tmp_path / "late.dat", time, rising(time, 0.7, 21e-6, 4e-6),
+                rising(time, 0.12, 21e-6, 9e-6))
+    code, figures, _ = post("late", tmp_path)
+    assert code == 0
+    assert figures["settle_us"] == pytest.approx(4.0, rel=0.01)
+    assert figures["vds1_settle_us"] == pytest.approx(9.0, rel=0.01)
+
+
+def test_late_that_never_settles_fails(tmp_path):
+    time = np.linspace(0, 80e-6, 80001)
+    vds1 = 0.12 + 0.01 * np.sin(2 * math.pi * 1e5 * time)
+    write_pairs(tmp_path / "late.dat", time, rising(time, 0.7, 21e-6, 4e-6), vds1)
+    code, _, error = post("late", tmp_path)
+    assert code == 1 and "settle" in error
 
 
 def test_function_garbled_record_fails(tmp_path):

@@ -21,7 +21,7 @@ NETLIST = ROOT / "ip" / "echtra_divider.spice"
 # --------------------------------------------------------------------------------------------------
 
 CM_MAX       = 1e-3
-STEP_MID     = 0.012
+STEP_MID     = gen_divider.STEP - 1
 STEP_TOL     = 0.002
 CURRENT_MAX  = 10e-6
 TAP_TOL      = 0.1e-3

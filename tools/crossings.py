@@ -24,21 +24,14 @@ CROSSINGS = {
 
 # bench: deck, post argument or None
 BENCHES = {
-    "ac":   ("benches/ac.sp",   "ac"),
-    "tran": ("benches/tran.sp", "tran"),
-    "loop": ("benches/loop.sp", None),
+    "ac":       ("benches/ac.sp",       "ac"),
+    "tran":     ("benches/tran.sp",     "tran"),
+    "noise":    ("benches/noise.sp",    "noise"),
+    "function": ("benches/function.sp", "function"),
+    "late":     ("benches/late.sp",     "late"),
+    "loop":     ("benches/loop.sp",     None),
+    "probe":    ("benches/probe.sp",    None),
 }
-
-
-def expand(deck_path):
-    """Deck text with every .include made absolute, so it runs from any folder."""
-    lines = []
-    for line in deck_path.read_text().splitlines():
-        match = re.match(r"(?i)^\.include\s+(\S+)", line)
-        if match:
-            line = f".include {(deck_path.parent / match.group(1)).resolve()}"
-        lines.append(line)
-    return "\n".join(lines[1:]) + "\n"
 
 
 def run(crossing, bench, out):
@@ -46,7 +39,7 @@ def run(crossing, bench, out):
     deck, post = BENCHES[bench]
     header = kit.header(process=process, temp=temp, vdd=vdd, res=res, cap=cap)
     try:
-        found = kit.run_bench(header + expand(ROOT / deck), out / crossing / bench, post=post)
+        found = kit.run_bench(header + kit.bench_text(ROOT / deck), out / crossing / bench, post=post)
     except kit.KitError as error:
         raise kit.KitError(f"{crossing} {bench}: {error}") from error
     return crossing, bench, found

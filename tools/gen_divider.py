@@ -18,8 +18,8 @@ NAME = "echtra_divider"
 
 VREF     = 1.2
 VCM      = VREF * 5 / 6
-DV_MID   = 0.2
-STEP     = 1.012
+DV_MID   = 0.25
+STEP     = 1.016
 TAPS     = 32
 CURRENT  = 3e-6
 

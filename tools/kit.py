@@ -76,6 +76,20 @@ def header(process="tt", temp=27.0, vdd=1.8, res="nom", cap="nom", seed=None):
     return "\n".join(lines) + "\n"
 
 
+def bench_text(deck_path):
+    """A bench deck without its title line, every .include made absolute, to follow a header."""
+    deck_path = Path(deck_path)
+    if not deck_path.is_file():
+        raise KitError(f"no bench deck {deck_path}")
+    lines = []
+    for line in deck_path.read_text().splitlines():
+        match = re.match(r"(?i)^\.include\s+(\S+)", line)
+        if match:
+            line = f".include {(deck_path.parent / match.group(1)).resolve()}"
+        lines.append(line)
+    return "\n".join(lines[1:]) + "\n"
+
+
 def corner_header(name, **override):
     """Header of a named corner; keywords override its temperature or supply."""
     if name not in CORNERS:

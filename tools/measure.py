@@ -166,6 +166,41 @@ def cutoff(freq, gain_db, ref_freq=10e3):
     return float(10.0 ** crossing)
 
 
+def resonance(freq, response, ref_freq=10e3):
+    """Natural frequency and Q of a second-order low-pass response.
+
+    f0 is the first frequency above ref_freq where the phase lags 90 degrees (taken from 0 at DC,
+    for a non-inverting response), and Q is |H(f0)| over |H(ref_freq)|. Both are interpolated in
+    log-frequency. Returns (f0, q).
+    """
+    freq = _vector("freq", freq)
+    try:
+        response = np.asarray(response, dtype=complex)
+    except (TypeError, ValueError) as error:
+        raise MeasureError("response is not numeric") from error
+    if response.shape != freq.shape:
+        raise MeasureError(f"freq has {freq.size} points but response has {response.size}")
+    if not np.all(np.isfinite(response)) or np.any(response == 0):
+        raise MeasureError("response contains zero, NaN or infinite values")
+    freq, gain_db = _spectrum(freq, 20 * np.log10(np.abs(response)))
+    if not (freq[0] <= ref_freq <= freq[-1]):
+        raise MeasureError(f"{ref_freq:g} Hz is outside the data ({freq[0]:g} to {freq[-1]:g} Hz)")
+    logf = np.log10(freq)
+
+    # phase lag, the first point taken within half a turn of 0
+    lag = -np.degrees(np.unwrap(np.angle(response)))
+    past = (lag >= 90.0) & (freq > ref_freq)
+    crossings = np.nonzero(past[1:] & ~past[:-1])[0]
+    if crossings.size == 0:
+        raise MeasureError(f"phase never lags 90 degrees behind {ref_freq:g} Hz")
+    index = crossings[0]
+    fraction = (90.0 - lag[index]) / (lag[index + 1] - lag[index])
+    log_f0 = logf[index] + fraction * (logf[index + 1] - logf[index])
+
+    peak = float(np.interp(log_f0, logf, gain_db))
+    return float(10.0 ** log_f0), 10.0 ** ((peak - gain_at(freq, gain_db, ref_freq)) / 20.0)
+
+
 # --------------------------------------------------------------------------------------------------
 # Transient records
 # --------------------------------------------------------------------------------------------------
