@@ -34,6 +34,7 @@ SIZES = {
     "unit":              {"w": 16.0, "l": 16.0},
     "c1":                {"units": 17},
     "c2":                {"units": 7},
+    "c2_trim":           {"w": 5.4,  "l": 5.4},                 # under the dummy row, on vo
 }
 OTAS = ("g1", "g2")
 
@@ -184,11 +185,15 @@ def checked(sizes):
             raise LayoutError(f"{name}: l = {l} and w / fingers = {w / fingers:g} um must lie on the {GRID} um grid")
         if w / fingers < LVT_MIN_W:
             raise LayoutError(f"{name}: a finger of w / fingers = {w / fingers:g} um is narrower than {LVT_MIN_W} um")
-    unit = sizes["unit"]
-    for key in ("w", "l"):
-        value = unit.get(key)
-        if not isinstance(value, (int, float)) or value < MIM_MIN or not on_grid(value):
-            raise LayoutError(f"unit: {key} must be at least {MIM_MIN} um and on the {GRID} um grid, not {value!r}")
+    for name in ("unit", "c2_trim"):
+        for key in ("w", "l"):
+            value = sizes[name].get(key)
+            if not isinstance(value, (int, float)) or value < MIM_MIN or not on_grid(value):
+                raise LayoutError(f"{name}: {key} must be at least {MIM_MIN} um and on the {GRID} um grid, not {value!r}")
+    # The trim stays under the dummy beside vo's wire, clear of the next column gap.
+    trim_w, unit_w = sizes["c2_trim"]["w"], sizes["unit"]["w"]
+    if trim_w > unit_w:
+        raise LayoutError(f"c2_trim: w = {trim_w} um must not exceed the unit's {unit_w} um")
     for name in ("c1", "c2"):
         units = sizes[name].get("units")
         if not isinstance(units, int) or units < 1:
@@ -534,6 +539,9 @@ def arrange(c1, c2):
 # sheet on vss. Each top plate meets met4 in narrow landings along its sides (the kit generator's
 # ccov), not in a full met4 plate. Magic counts met4 over met3 as wiring capacitance even where capm
 # lies between, and a full plate would add about 20 fF a unit that the MIM model already holds.
+#
+# The C2 trim sits under the dummy row, just right of vo's wire, and reaches it by one left-side
+# landing. The array is raised by the trim's length and one row gap to make room.
 
 def landing(top, unit, x, y, side, reach):
     """Met4 from a unit's top-plate via3 along one side to reach um past that side. Returns the via3 box."""
@@ -561,7 +569,8 @@ def draw_array(top, sizes, vo_x, plate_span, plate_bottom, v1_end):
     dx, dy = unit["w"] + CAP_COLUMN_GAP, unit["l"] + CAP_ROW_GAP
     vo_gap = next(gap for name, *_, gap in exits if name == "c2")
     x0 = vo_x + CAP_COLUMN_GAP / 2 - vo_gap * dx
-    y0 = plate_bottom + PLATE_MARGIN + dy
+    trim = sizes["c2_trim"]
+    y0 = plate_bottom + PLATE_MARGIN + trim["l"] + CAP_ROW_GAP + dy
     tie = CAPM_VIA3 + VIA3 + PLATE_INSET
     reach = {"left": CAP_COLUMN_GAP / 2, "right": CAP_COLUMN_GAP / 2, "bottom": CAP_ROW_GAP / 2, "top": CAP_ROW_GAP / 2}
     sides = {place: [] for place in plan}
@@ -604,6 +613,13 @@ def draw_array(top, sizes, vo_x, plate_span, plate_bottom, v1_end):
             v1_wires.append(x)
         else:
             box(top, "met4", x - VO_WIRE / 2, vo_end, x + VO_WIRE / 2, high)
+
+    # C2 trim
+    trim_x, trim_y = vo_x + CAP_COLUMN_GAP / 2, plate_bottom + PLATE_MARGIN
+    box(top, "capm", trim_x, trim_y, trim_x + trim["w"], trim_y + trim["l"])
+    vias = landing(top, trim, trim_x, trim_y, "left", CAP_COLUMN_GAP / 2)
+    cuts(top, "via3", *vias, VIA3, VIA3_SPACE, margin=PLATE_INSET)
+
     plate = (min(x0 - dx - PLATE_MARGIN, plate_span[0]), plate_bottom,
              max(x0 + (columns + 1) * dx - CAP_COLUMN_GAP + PLATE_MARGIN, plate_span[1]), y0 + rows * dy + unit["l"] + PLATE_MARGIN)
     box(top, "met3", *plate)

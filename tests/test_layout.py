@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 SCRIPT = ROOT / "layout" / "echtra_core.py"
 METAL_LABELS = {(number, 5) for number in range(67, 73)}
+CAPM = (89, 44)
 
 sys.path.insert(0, str(SCRIPT.parent))
 import echtra_core  # noqa: E402
@@ -45,6 +46,24 @@ def test_top_cell_labels_every_port_on_metal(tmp_path):
     assert set(schematic_ports()) <= labelled
 
 
+def trim_sizes(path):
+    """Width and length of every capm drawn in the top cell itself, outside the unit references."""
+    (top,) = gdstk.read_gds(str(path)).top_level()
+    sizes = []
+    for polygon in top.polygons:
+        if (polygon.layer, polygon.datatype) == CAPM:
+            (x0, y0), (x1, y1) = polygon.bounding_box()
+            sizes.append((round(x1 - x0, 3), round(y1 - y0, 3)))
+    return sizes
+
+
+@pytest.mark.parametrize("case, size", [(None, (5.4, 5.4)), ("layout_trim_size.toml", (6.0, 4.5))])
+def test_trim_is_drawn_at_its_table_size(tmp_path, case, size):
+    done, out = draw(tmp_path, *(["--sizes", str(CASES / case)] if case else []))
+    assert done.returncode == 0, done.stderr
+    assert trim_sizes(out) == [size]
+
+
 def test_only_the_top_cell_holds_labels(tmp_path):
     done, out = draw(tmp_path)
     assert done.returncode == 0, done.stderr
@@ -60,6 +79,7 @@ def test_only_the_top_cell_holds_labels(tmp_path):
     ("layout_odd_fingers.toml", "cascode: fingers must be an even count"),
     ("layout_narrow_finger.toml", "upper: a finger of w / fingers = 0.3 um is narrower than 0.42 um"),
     ("layout_prime_total.toml", "C1 + C2 = 23 units fill no array"),
+    ("layout_wide_trim.toml", "c2_trim: w = 18.0 um must not exceed the unit's 16.0 um"),
 ])
 def test_bad_size_entry_fails_with_a_clear_error(tmp_path, case, words):
     done, out = draw(tmp_path, "--sizes", str(CASES / case))
