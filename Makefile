@@ -84,11 +84,12 @@ mismatch: all
 convergence: all
 	$(PYTHON) tools/convergence.py
 
-# replica, Iref' and element G at each corner and supply, from the schematic
+# replica, Iref' and element G at each corner and supply, and the triode margin, from the schematic
 probe: all
 	@for corner in tt ss ff; do \
 	    $(SIGNOFF) sim signoff/echtra.toml probe --schematic --corner $$corner --at vdd=1.7,1.8,1.9 \
 	        || exit 1; \
+	    $(SIGNOFF) sim signoff/echtra.toml margin --schematic --corner $$corner || exit 1; \
 	done
 
 # every trim code at tt, ss and ff; about 14 minutes

@@ -1,4 +1,4 @@
-* ECHTRA tran: third harmonic, power and triode margin
+* ECHTRA tran: third harmonic and power
 * ==================================================================================================
 * tran.sp  200 kHz sine of 400 mVpp from the operating point
 * ==================================================================================================
@@ -7,28 +7,9 @@
 .include supplies.spice
 VIN   src   0 dc 1.0 sin(1.0 0.2 200k)
 
-* --------------------------------------------------------------------------------------------------
-* Threshold probe
-* --------------------------------------------------------------------------------------------------
-* a copy of the input device outside the IP, at the trough's gate voltage and 50 mV drain
-VPG   pg    0 0.8
-VPD   pd    0 0.05
-XPRB  pd pg 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-
 .control
-save v(vout) v(vin) v(vdd) v(vref) v(iref) v(xdut.v1) v(xdut.vo)
-+ v(xdut.xcore.xg1.xep.s) v(xdut.xcore.xg1.xen.s) v(xdut.xcore.xg2.xep.s) v(xdut.xcore.xg2.xen.s)
-+ v(xdut.xtune.vp) v(xdut.xtune.vn) v(t0s) v(t1s) v(t2s) v(t3s) v(t4s)
+save v(vout) v(vdd) v(vref) v(iref) v(t0s) v(t1s) v(t2s) v(t3s) v(t4s)
 + i(VDD) i(VREF) i(VT0) i(VT1) i(VT2) i(VT3) i(VT4)
-
-op
-let vt = @m.xprb.msky130_fd_pr__nfet_01v8_lvt[vth]
-set vt = "$&vt"
-print vt
-
-* ------------------------------------------------------------------------------------------------
-* Sine
-* ------------------------------------------------------------------------------------------------
 tran 2n 25u 0 5n
 wrdata tran.dat v(vout)
 
@@ -37,15 +18,5 @@ meas tran power_w avg power from=15u to=25u
 let power_mw = power_w*1e3
 print power_mw
 
-* margins over the last two periods, the least at the input trough
-let m_g1p = v(vin) - $vt - v(xdut.xcore.xg1.xep.s)
-let m_g1n = v(xdut.vo) - $vt - v(xdut.xcore.xg1.xen.s)
-let m_g2p = v(xdut.v1) - $vt - v(xdut.xcore.xg2.xep.s)
-let m_g2n = v(xdut.vo) - $vt - v(xdut.xcore.xg2.xen.s)
-meas tran margin_g1p_v min m_g1p from=15u to=25u
-meas tran margin_g1n_v min m_g1n from=15u to=25u
-meas tran margin_g2p_v min m_g2p from=15u to=25u
-meas tran margin_g2n_v min m_g2n from=15u to=25u
-meas tran vds1_g1p_v max v(xdut.xcore.xg1.xep.s) from=15u to=25u
 .endc
 .end

@@ -2,10 +2,12 @@
 ECHTRA design review
 =====================
 
-The plan was reviewed before design work, and again by reading the plan and the specification.
-Each finding is listed below with its failing case, severity, the fix or the reason for none, and
-the test or run that covers it. Rows, benches and runs are named as in signoff/echtra.toml and
-the Makefile. Figures are from the schematic, in the sign-off run of the first cut.
+The plan was reviewed before design work, again by reading the plan and the specification, then
+after the first cut, before the corner and layout work, and once more when the tuning loop was
+redesigned. Each finding is listed below with its failing case, severity, the fix or the reason
+for none, and the test or run that covers it. Rows, benches and runs are named as in
+signoff/echtra.toml and the Makefile. Sections 1 and 2 give figures of the first cut (schematic).
+Sections 3 to 5 give figures of the present design, each naming its run.
 
 1 First review
 ==============
@@ -127,3 +129,177 @@ The case below was found by reading the plan and the specification.
      - hd3_trimmed: met at tt and ff (-47.1 dBc and 0.206 V of margin at ff, 85 C). At ss the
        search ends on code 31, so no figure is made; pending with the cutoff spread. The case
        at ss, -40 C with low MIM is not a sign-off corner and is left for the crossings.
+
+
+3 Review of the first cut
+=========================
+
+The landed first cut was reviewed by reading it, by a clean-clone CI run and by runs outside CI.
+Its findings are listed below with the present design's answer.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - FR1
+     - G moved -7.3% at ss and +6.0% at ff from tt, so the untrimmed cutoff read 0.783 and
+       1.18 MHz and the trim search ran out at ss.
+     - serious
+     - Double-cascoded element, replica built from the filter's element, cascoded Iref' mirror
+       at matched drain voltages, X held at the replica mirror's diode node
+       (doc/tuning.rst).
+     - cutoff_untrimmed at every corner (README, section 2); the probe bench (``make probe``)
+       prints replica g, Iref' and both elements' G at each corner and supply.
+   * - FR2
+     - The trimmed cutoff moved 2.6% per 0.1 V of supply.
+     - serious
+     - The upper cascode takes the mirror node's supply swing off Vds1.
+     - cutoff_over_temperature; ``make probe`` sweeps vdd over 1.7, 1.8 and 1.9 V at each
+       corner.
+   * - FR3
+     - 60 seeds at tt gave a cutoff sigma of 6.0% and a gain sigma of 0.20 dB, and 9 of 20 ss
+       seeds read a gain below -1 dB.
+     - serious
+     - Replica doubled and sized for matching, Iref' units of 4/8, dV of 0.256 V with
+       Iref' = 2*iref, G1's mirror 40/2, input devices 4/4.
+     - the mismatch record (``make mismatch``, doc/mismatch.rst).
+   * - FR4
+     - HD3 reached -40 dBc at 427 mVpp at ss, 0.6 dB of amplitude above the specified input.
+     - serious
+     - G rose from 33.5 to 40 uS with the cutoff held by C, which raises Vds1 at ss and -40 C
+       from 0.10 to about 0.13 V.
+     - hd3, hd3_trimmed and the crossings (doc/crossings.rst).
+   * - FR5
+     - Q was 0.745 at tt and 0.770 at ff.
+     - minor
+     - C1:C2 of 17:7 plus a 1.6% trim unit on C2, set after extraction.
+     - the own row q (0.69 to 0.73 at every corner).
+   * - FR6
+     - No run showed that the tran figures had converged.
+     - minor
+     - The convergence run compares each transient bench four ways.
+     - ``make convergence`` (doc/convergence.rst).
+   * - FR7
+     - With vref and iref 20 us after vdd, the function bench stopped at ss with 'timestep too
+       small'.
+     - minor
+     - A start-up bench with late references, integrated with gear.
+     - the own row startup_late at every corner.
+
+4 Review of the plan for the corner and layout work
+===================================================
+
+The plan of the corner and layout work was reviewed before it was filed. Its findings are listed
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RP1
+     - A G target alone lets Q's drift fail the untrimmed row.
+     - serious
+     - Targets set on the cutoff itself, and Q held by the capacitor ratio.
+     - cutoff_untrimmed and q at every corner.
+   * - RP2
+     - At a 3% sigma, the corners plus 3 sigma span a ratio of 1.60, more than 30 steps of 1.5%
+       reach.
+     - serious
+     - Steps of 1.6%, so codes 1 to 30 span 1.585; the recorded sigma is near 2%.
+     - the trim range against the mismatch record (doc/mismatch.rst, section 1).
+   * - RP3
+     - Core device probes would void every tran row once the core is extracted.
+     - serious
+     - Every device probe moved to the probe bench, which no row reads and which runs with
+       --schematic. The tran bench keeps node probes and one probe device of its own.
+     - the sign-off run of signoff/echtra.toml on the extracted core.
+   * - RP4
+     - Two gear runs agree whether or not trapezoidal ringing is numerical.
+     - serious
+     - Gear at the bench's step and at 0.5 ns, trapezoidal at 0.5 ns with reltol 1e-5, and a
+       response check to 1 GHz for damped modes.
+     - ``make convergence`` (doc/convergence.rst).
+   * - RP5
+     - 1% of vb is about 6.7% of G at ss, so a vb settling row passes while the filter is off
+       frequency.
+     - serious
+     - Own rows time the replica's Vds1 to 1%.
+     - startup_vds1 and startup_late at every corner.
+   * - RP6
+     - Q read at vout carries the buffer's pole.
+     - minor
+     - Q is read at vo.
+     - the q row.
+   * - RP8
+     - benches/loop.sp carried its own copies of the wire loads.
+     - minor
+     - The wire loads are one subcircuit (echtra_wires in ip/echtra.spice) that both the top
+       level and the loop bench place.
+     - the loop bench after extraction.
+
+RP7 (the mirror pole in the model) belongs to the model and stands with it in signoff/pending.
+
+5 Review of the revised tuning plan
+===================================
+
+The revised plan (doc/tuning.rst, in its first form) was given to one fresh reviewer with the
+specification and the locked limits only. The reviewer worked by hand calculation and
+single-device queries of the kit, before any simulation of the revised circuit. The findings are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - TR1
+     - vbc at 1.0 V left M2 only 0.07 V above saturation at ss, 85 C and code 0.
+     - minor
+     - vbc is the 1.1 V tap (11/12 of vref) of a divider of twelve 25 kOhm units.
+     - hd3_trimmed at 85 C and the triode margin that the tran bench prints.
+   * - TR2
+     - The Iref' mirror's lower devices sat in triode at ss and -40 C for units narrower than
+       W/L of 1.
+     - serious
+     - vbc at 1.1 V and units of 4/8 (0.31 V across a lower device against a vdsat of 0.17 V at
+       ss).
+     - cutoff_untrimmed at ss; the probe bench's Iref' (20.000 uA at ss).
+   * - TR3
+     - The Miller capacitor was to be sized at the wrong trim code, because the loop gain is
+       highest at code 31.
+     - serious
+     - Sized by simulation at both code ends. The measured loop crosses over highest at code 0
+       here (0.83 MHz at ss), so the hand estimate's direction did not hold.
+     - stability and stability_code_ends.
+   * - TR4
+     - The replica mirror adds a pole and a right-half-plane doublet near 4 to 13 MHz.
+     - minor
+     - The crossover is held at 0.38 to 0.83 MHz.
+     - stability and stability_code_ends.
+   * - TR5
+     - The mismatch budget used matching constants below the kit's (10.89 mV*um for
+       pfet_01v8_lvt, 5.456 mV*um for nfet_01v8_lvt), and put the total near 2.5%.
+     - minor
+     - Budget redone from the kit's constants and measured: replica mirror two 120/6 a side,
+       G1's mirror 40/2.
+     - the mismatch record.
+   * - TR6
+     - The code-0 function run at ff rejects the 4 MHz tone by only about 17.7 dB.
+     - minor
+     - No fix. The code-end rows judge start-up (settle_us) only, and the function row runs at
+       code 16.
+     - startup_code_ends.

@@ -11,8 +11,10 @@
 * 40 uA at gm/ID 22.5 (nfet_01v8_lvt tt table, L 0.35, VDS 0.9), gm 0.90 mS, pole near 70 MHz into 2 pF
 XMF  vdd in out out sky130_fd_pr__nfet_01v8_lvt w=100 l=0.35 ad=14.5 as=17.4 pd=2.9 ps=23.48 nf=10
 
-* p-well to deep n-well junction under the follower, 14 um x 14 um
-XDW  out vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=196 perim=56
+* p-well to deep n-well junction under the follower, 14 um x 14 um, as its capacitance at 1.3 V
+* of reverse bias (52 to 77 fF over the corners). The kit's pw2dn diode steps the output by
+* 15 mV each half cycle in ngspice at time steps below 1 ns, which no physical junction does.
+CDW  out vdd 66f
 
 * --------------------------------------------------------------------------------------------------
 * Current sink

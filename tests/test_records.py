@@ -64,13 +64,17 @@ def test_agreement_by_unit():
     assert convergence.agree("settle_us", 1.0, 1.15) and not convergence.agree("settle_us", 10.0, 11.5)
 
 
-def test_largest_rise_finds_a_peak_above_the_band():
+def test_largest_peak_finds_a_mode_but_not_a_feedthrough():
     freq = np.logspace(3, 9, 601)
     smooth = 1 / (1 + 1j * freq / 1e6) ** 2
-    s = 1j * freq / 200e6
+    feedthrough = smooth + 1e-3 * (1j * freq / 1e8) / (1 + 1j * freq / 1e8)
+    s = 1j * freq / 5e6
     peaked = smooth / (s * s + s / 10 + 1)
-    assert convergence.largest_rise(freq, smooth) < 0.01
-    assert convergence.largest_rise(freq, peaked) > 5
+    assert convergence.largest_peak(freq, smooth) < 0.01
+    assert convergence.largest_peak(freq, feedthrough) < 0.5
+    assert convergence.largest_peak(freq, peaked) > 5
+    far = 1j * freq / 500e6
+    assert convergence.largest_peak(freq, smooth / (far * far + far / 10 + 1)) == 0.0
 
 
 def test_alternation_of_a_step_by_step_ring(tmp_path):

@@ -82,7 +82,7 @@ def ac_deck(corner):
              f".include {ROOT / 'benches' / 'supplies.spice'}",
              "VIN   src   0 dc 1.0 ac 1", ".control",
              f"ac dec 100 {AC_START:g} {AC_STOP:g}",
-             "wrdata wide.dat v(vout) v(xdut.vo) v(xdut.v1) v(xdut.vb)", ".endc", ".end", ""]
+             "wrdata wide.dat v(vout) v(xdut.vo) v(xdut.v1)", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -115,12 +115,27 @@ def alternation(folder_trap, folder_gear, record, vector):
     return float(np.sum(flips & pairs) / np.sum(pairs)), peak
 
 
-def largest_rise(freq, response):
-    """Largest rise in dB of |H| above the band edge over its running minimum."""
+def largest_peak(freq, response, floor_db=-40.0):
+    """Prominence in dB of the sharpest local maximum of |H| above the band edge.
+
+    Each maximum is measured against the lowest gain within a decade on either side, the lesser
+    of the two drops. A capacitive feedthrough rises and stays, so it has no prominence, while a
+    lightly damped mode stands out on both sides. Maxima more than floor_db below the gain at
+    10 kHz are passed over, because no such mode can move a figure of the benches.
+    """
     gain = 20 * np.log10(np.abs(response))
-    above = freq > BAND_EDGE
-    gain = gain[above]
-    return float(np.max(gain - np.minimum.accumulate(gain)))
+    logf = np.log10(freq)
+    level = float(np.interp(4.0, logf, gain)) + floor_db
+    best = 0.0
+    for index in range(1, freq.size - 1):
+        if freq[index] <= BAND_EDGE or gain[index] < level:
+            continue
+        if not gain[index - 1] < gain[index] >= gain[index + 1]:
+            continue
+        left = gain[(logf >= logf[index] - 1) & (logf < logf[index])]
+        right = gain[(logf > logf[index]) & (logf <= logf[index] + 1)]
+        best = max(best, min(gain[index] - left.min(), gain[index] - right.min()))
+    return float(best)
 
 
 # --------------------------------------------------------------------------------------------------
@@ -193,20 +208,21 @@ def main(argv=None):
     lines += ["2 Ringing and modes above the band", "=================================", "",
               "Trapezoidal ringing is taken as the residual of the trapezoidal run less the gear run "
               "at 0.5 ns over the last half of the record. A numerical mode alternates in sign from "
-              "one step to the next. A real mode shows as a rise of the response above "
-              f"{BAND_EDGE / 1e6:g} MHz (ac from vin to {AC_STOP / 1e6:g} MHz), which must stay "
-              f"under {PEAK_MAX_DB} dB.", "",
+              "one step to the next. A real mode shows as a peak of the response above "
+              f"{BAND_EDGE / 1e6:g} MHz (ac from vin to {AC_STOP / 1e6:g} MHz), whose prominence "
+              f"must stay under {PEAK_MAX_DB} dB where it lies within 40 dB of the gain at "
+              "10 kHz. The tuning loop's own modes are the loop bench's.", "",
               "The results are listed in the next table.", "",
               ".. list-table::", "   :header-rows: 1", "",
               "   * - Corner", "     - Residual of vout, tran (uV)", "     - Alternating share",
-              "     - Rise of vout, vo, v1, vb (dB)"]
+              "     - Peak of vout, vo, v1 (dB)"]
     for corner in corners:
         try:
             share, peak = alternation(args.out / corner / "tran" / "trap_fine",
                                       args.out / corner / "tran" / "gear_fine", "tran.dat", "vout")
             wide = measure.read_wrdata(args.out / corner / "wide" / "ac" / "wide.dat",
-                                       ["vout", "vo", "v1", "vb"], complex_data=True)
-            rises = [largest_rise(wide["x"], wide[name]) for name in ("vout", "vo", "v1", "vb")]
+                                       ["vout", "vo", "v1"], complex_data=True)
+            rises = [largest_peak(wide["x"], wide[name]) for name in ("vout", "vo", "v1")]
         except (measure.MeasureError, OSError) as error:
             failures.append(f"{corner} ringing: {error}")
             print(f"FAILED {corner} ringing: {error}")
@@ -215,7 +231,7 @@ def main(argv=None):
         lines += [f"   * - {corner}", f"     - {1e6 * peak:.3g}", f"     - {share:.2f}",
                   f"     - {', '.join(f'{rise:.2f}' for rise in rises)}"]
         print(f"{corner} trap residual {1e6 * peak:.3g} uV, alternating {share:.2f}, "
-              f"rises {' '.join(f'{rise:.2f}' for rise in rises)} dB")
+              f"peaks {' '.join(f'{rise:.2f}' for rise in rises)} dB")
     lines.append("")
     if failures:
         lines += ["3 Failed runs", "=============", "", "The runs below gave no figure.", ""]

@@ -31,6 +31,7 @@ BENCHES = {
     "late":     ("benches/late.sp",     "late"),
     "loop":     ("benches/loop.sp",     None),
     "probe":    ("benches/probe.sp",    None),
+    "margin":   ("benches/margin.sp",   None),
 }
 
 

@@ -1,0 +1,42 @@
+* ECHTRA margin: triode margin of the input devices
+* ==================================================================================================
+* margin.sp  Triode margin over a 200 kHz sine of 400 mVpp
+* ==================================================================================================
+* Inner nodes of the core are named as in its schematic, so this bench runs with --schematic and
+* no row reads it.
+
+.include fixture.spice
+.include supplies.spice
+VIN   src   0 dc 1.0 sin(1.0 0.2 200k)
+
+* --------------------------------------------------------------------------------------------------
+* Threshold probe
+* --------------------------------------------------------------------------------------------------
+* a copy of the input device outside the IP, at the trough's gate voltage and 50 mV drain
+VPG   pg    0 0.8
+VPD   pd    0 0.05
+XPRB  pd pg 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+
+.control
+save v(vin) v(xdut.v1) v(xdut.vo)
++ v(xdut.xcore.xg1.xep.s) v(xdut.xcore.xg1.xen.s) v(xdut.xcore.xg2.xep.s) v(xdut.xcore.xg2.xen.s)
+
+op
+let vt = @m.xprb.msky130_fd_pr__nfet_01v8_lvt[vth]
+set vt = "$&vt"
+print vt
+
+tran 2n 25u 0 5n
+
+* margins over the last two periods, the least at the input trough
+let m_g1p = v(vin) - $vt - v(xdut.xcore.xg1.xep.s)
+let m_g1n = v(xdut.vo) - $vt - v(xdut.xcore.xg1.xen.s)
+let m_g2p = v(xdut.v1) - $vt - v(xdut.xcore.xg2.xep.s)
+let m_g2n = v(xdut.vo) - $vt - v(xdut.xcore.xg2.xen.s)
+meas tran margin_g1p_v min m_g1p from=15u to=25u
+meas tran margin_g1n_v min m_g1n from=15u to=25u
+meas tran margin_g2p_v min m_g2p from=15u to=25u
+meas tran margin_g2n_v min m_g2n from=15u to=25u
+meas tran vds1_g1p_v max v(xdut.xcore.xg1.xep.s) from=15u to=25u
+.endc
+.end
