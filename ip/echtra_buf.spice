@@ -33,4 +33,11 @@ XMSJ  out  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58
 XMSK  out  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMSL  out  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
+* --------------------------------------------------------------------------------------------------
+* Load
+* --------------------------------------------------------------------------------------------------
+* 13 kOhm against the follower's 0.6 kOhm centres the gain at 10 kHz near -0.5 dB, inside the
+* 0 to -1 dB row with room for mismatch either way
+XRL  out vss vss sky130_fd_pr__res_high_po_0p35 l=12
+
 .ends echtra_buf

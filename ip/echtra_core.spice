@@ -43,7 +43,7 @@ XC2_4  vo vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XC2_5  vo vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XC2_6  vo vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* trim of C2, 1.6% of its units, for Q 0.71 at tt after extraction
-XC2_T  vo vss sky130_fd_pr__cap_mim_m3_1 w=5.4 l=5.4
+* trim of C2, 3.3% of its units, for Q 0.71 at tt after extraction
+XC2_T  vo vss sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
 
 .ends echtra_core

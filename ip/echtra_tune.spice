@@ -67,10 +67,11 @@ XMD4  x    vbc  nb2  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 XMD5  x    vbc  nb2  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMD6  x    vbc  nb2  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
-* vcp: a diode at the mirrors' current density less 10 uA through Rcp, so the cascoded mirrors
-* keep about 0.27 V across their lower devices
-XMCP  ca   ca   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-XRCP  ca   vcp  vss      sky130_fd_pr__res_high_po_0p35 l=30
+* vcp: a diode at five times the mirrors' density less 10 uA through 5 kOhm. The lower mirror
+* devices then keep 0.28 to 0.33 V (about vdsat + 0.08 V) from ss to ff, where the low pfet_01v8_lvt
+* threshold leaves the diode-side cascode little room
+XMCP  ca   ca   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XRCP  ca   vcp  vss      sky130_fd_pr__res_high_po_0p35 l=4
 XMCSA vcp  iref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMCSB vcp  iref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMCSC vcp  iref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1

@@ -27,14 +27,14 @@ SIZES = {
     "cascode":           {"w": 45.0, "l": 1.0, "fingers": 4},   # element M2
     "upper":             {"w": 20.0, "l": 0.5, "fingers": 4},   # element M3
     "g1_mirror":         {"w": 40.0, "l": 2.0, "fingers": 4},   # G1 M4, M5
-    "g1_mirror_cascode": {"w": 20.0, "l": 1.0, "fingers": 4},   # G1 M6, M7
+    "g1_mirror_cascode": {"w": 80.0, "l": 1.0, "fingers": 8},   # G1 M6, M7
     "g2_mirror":         {"w": 20.0, "l": 1.0, "fingers": 4},   # G2 M4, M5
     "g2_mirror_cascode": {"w": 20.0, "l": 1.0, "fingers": 4},   # G2 M6, M7
     #  entry                 w       l      units
     "unit":              {"w": 16.0, "l": 16.0},
     "c1":                {"units": 17},
     "c2":                {"units": 7},
-    "c2_trim":           {"w": 5.4,  "l": 5.4},                 # under the dummy row, on vo
+    "c2_trim":           {"w": 7.8,  "l": 7.8},                 # under the dummy row, on vo
 }
 OTAS = ("g1", "g2")
 

@@ -18,7 +18,7 @@ NAME = "echtra_divider"
 
 VREF     = 1.2
 VCM      = VREF * 5 / 6
-DV_MID   = 0.256
+DV_MID   = 0.2542
 STEP     = 1.016
 TAPS     = 32
 CURRENT  = 3e-6
