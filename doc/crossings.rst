@@ -8,8 +8,10 @@ ECHTRA crossing runs
 The crossings below pair the ends of the specification's ranges in ways that the three
 sign-off corners do not. They run outside CI with ``make crossings`` (tools/crossings.py), which
 builds each deck from the kit's model files and the schematic netlists in ip/. Each crossing
-runs the ac, tran and loop benches at code 16. Every figure below is from the schematic, in the
-crossing run of the first cut.
+runs every bench of the project at code 16 (ac, tran, noise, function, late, loop, probe and
+margin). The trim search is not run there, because it trims at 27 C and 1.8 V by definition.
+Every figure below is from the schematic, in the crossing run of the present design
+(``make crossings``).
 
 The next table gives the crossings and their settings.
 
@@ -45,49 +47,92 @@ The next table gives the crossings and their settings.
 2 Results
 =========
 
-The results are listed in the next table. The triode margin is VGS - VT - Vds1 of G2's
-non-inverting input device at the input trough, the least of the four.
+The ac, tran and noise results are listed in the next table. The triode margin is VGS - VT - Vds1
+of G2's non-inverting input device at the input trough, the least of the four. Noise is at the
+crossing's own temperature.
 
 .. list-table::
    :header-rows: 1
 
    * - Crossing
      - Cutoff (MHz)
+     - Q
      - Gain (dB)
      - HD3 (dBc)
      - Vds1 (V)
      - Triode margin (V)
-     - Phase margin (deg)
+     - Noise (uVrms)
    * - ss_hot_low
-     - 0.835
-     - -0.57
-     - -42.2
-     - 0.230
-     - 0.152
-     - 78.2
+     - 0.874
+     - 0.699
+     - -0.55
+     - -43.3
+     - 0.270
+     - 0.113
+     - 139.6
    * - ff_hot_low
-     - 1.119
-     - -0.49
-     - -40.6
-     - 0.230
-     - 0.192
-     - 78.4
+     - 1.129
+     - 0.715
+     - -0.57
+     - -42.4
+     - 0.256
+     - 0.165
+     - 155.8
    * - ss_cold_passive_low
-     - 0.997
-     - -0.92
-     - -43.1
-     - 0.120
-     - 0.158
-     - 66.8
+     - 1.103
+     - 0.702
+     - -0.57
+     - -45.3
+     - 0.148
+     - 0.131
+     - 141.7
    * - ff_hot_passive_high
-     - 0.914
-     - -0.27
-     - -47.6
-     - 0.237
-     - 0.184
-     - 76.8
+     - 0.899
+     - 0.709
+     - -0.48
+     - -47.5
+     - 0.257
+     - 0.163
+     - 144.6
 
-Every block works at every crossing and the input devices stay in triode. HD3 at ff, 85 C and
-1.7 V is -40.6 dBc, only 0.6 dB inside the limit, so that crossing is worth a row of its own
-once the corner work moves Vds1. The cutoff figures are untrimmed and share the open spread of
-doc/failures.rst, section 2.1. The function and noise benches were not run at the crossings.
+The function, start-up and loop results are listed in the next table, with G1's element G from
+the probe bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Rejection at 4 MHz (dB)
+     - Vds1 settling, ramp (us)
+     - Vds1 settling, late references (us)
+     - Phase margin (deg)
+     - G1p (uS)
+   * - ss_hot_low
+     - 25.5
+     - 2.01
+     - 2.07
+     - 70.7
+     - 39.26
+   * - ff_hot_low
+     - 21.3
+     - 1.21
+     - 1.21
+     - 63.1
+     - 39.26
+   * - ss_cold_passive_low
+     - 21.5
+     - 1.43
+     - 1.40
+     - 61.9
+     - 39.11
+   * - ff_hot_passive_high
+     - 25.2
+     - 1.71
+     - 1.83
+     - 60.0
+     - 39.50
+
+Every block works at every crossing, the input devices stay in triode, and G stays within 0.6%
+of its tt value. HD3 at ff, 85 C and 1.7 V is -42.4 dBc, which misses the aim of 3 dB over the
+-40 dBc row by 0.6 dB. It is recorded here and in doc/failures.rst, and is not an own row. The
+cutoff figures are untrimmed and follow the MIM corner.

@@ -165,8 +165,9 @@ Its findings are listed below with the present design's answer.
      - 60 seeds at tt gave a cutoff sigma of 6.0% and a gain sigma of 0.20 dB, and 9 of 20 ss
        seeds read a gain below -1 dB.
      - serious
-     - Replica doubled and sized for matching, Iref' units of 4/8, dV of 0.256 V with
-       Iref' = 2*iref, G1's mirror 40/2, input devices 4/4.
+     - Replica doubled and sized for matching, Iref' units of 4/8, dV of 0.254 V with
+       Iref' = 2*iref, G1's mirror 40/2, input devices 4/4. The record gives 2.5% and 0.13 dB at
+       tt, and 3 sigma of the gain at ss still leaves the row (doc/failures.rst, 3.3).
      - the mismatch record (``make mismatch``, doc/mismatch.rst).
    * - FR4
      - HD3 reached -40 dBc at 427 mVpp at ss, 0.6 dB of amplitude above the specified input.
@@ -177,7 +178,8 @@ Its findings are listed below with the present design's answer.
    * - FR5
      - Q was 0.745 at tt and 0.770 at ff.
      - minor
-     - C1:C2 of 17:7 plus a 1.6% trim unit on C2, set after extraction.
+     - C1:C2 of 17:7 plus a 3.3% trim unit on C2, set after extraction. Q moves 5.2% over
+       the corners against the row's 5.6% (doc/failures.rst, 3.1).
      - the own row q (0.69 to 0.73 at every corner).
    * - FR6
      - No run showed that the tran figures had converged.
@@ -215,7 +217,8 @@ below.
      - At a 3% sigma, the corners plus 3 sigma span a ratio of 1.60, more than 30 steps of 1.5%
        reach.
      - serious
-     - Steps of 1.6%, so codes 1 to 30 span 1.585; the recorded sigma is near 2%.
+     - Steps of 1.6%, so codes 1 to 30 span 1.585. The record's sigma of 5.1% at ss leaves
+       2.1 sigma of reach below the ss mean (doc/failures.rst, 3.2).
      - the trim range against the mismatch record (doc/mismatch.rst, section 1).
    * - RP3
      - Core device probes would void every tran row once the core is extracted.

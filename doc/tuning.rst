@@ -61,11 +61,13 @@ G1 and G2 each have two elements and a wide-swing cascoded pfet_01v8_lvt mirror.
 differ, because they do different jobs.
 
 - G1's mirror sets the 10 kHz gain (g1p/g1n), and sits outside the filter's loop, so its lower
-  devices are 40/2 for matching.
+  devices are 40/2 for matching. Its cascodes are 80/1, near weak inversion, so the diode-side
+  one stays saturated at ff and 85 C, where the pfet_01v8_lvt threshold is 0.23 V.
 - G2's mirror sits inside the loop, where its pole raises Q, so its lower devices are 20/1.
 
-C1:C2 is 17:7 units of 16 um (about 0.52 pF each) rather than 2:1. The OTAs' excess phase and
-the fixed capacitance at vo (two input gates, the buffer and the wiring) raise Q by about 8%.
+C1:C2 is 17:7 units of 16 um (about 0.52 pF each) plus a 7.8 um trim unit on C2, rather than
+2:1. The OTAs' excess phase and the fixed capacitance at vo (two input gates, the buffer and the
+wiring) raise Q by about 8%, and the trim sets Q after extraction.
 
 4 Replica and reference
 =======================
@@ -77,7 +79,7 @@ sits under the output X. The replica therefore sources 2*g*dV into X.
 
 Iref' is sunk from X by a wide-swing nfet_01v8 mirror from the iref pin, with three reference
 units and six output units of 4/8 under 4/2 cascodes gated by vbc. Iref' is 2*iref = 20 uA, and
-at balance g = Iref'/(2*dV) is about 40 uS at dV = 0.25 V. The exact tt centre is set by dV at
+at balance g = Iref'/(2*dV) is about 39 uS at dV = 0.254 V. The exact tt centre is set by dV at
 code 16, which the divider generator takes as DV_MID.
 
 The op-amp compares the replica mirror's diode node rmir with X, and Rx (60 kOhm) returns X to
@@ -97,8 +99,8 @@ that the trim must cover.
 6 Results
 =========
 
-The figures below are from the schematic at code 16, in the runs named (tools/mismatch.py and
-the probe bench); doc/mismatch.rst holds the full record.
+The figures below are from the schematic at code 16, each corner at its own supply and
+temperature, in the probe bench (``make probe``).
 
 .. list-table::
    :header-rows: 1
@@ -108,23 +110,26 @@ the probe bench); doc/mismatch.rst holds the full record.
      - tt
      - ff
    * - replica g (uS)
-     - 39.83
-     - 39.91
-     - 39.97
+     - 39.19
+     - 39.27
+     - 39.33
    * - G1's elements, p and n (uS)
-     - 39.94, 39.96
-     - 40.05, 40.03
-     - 40.11, 39.90
+     - 39.23, 39.26
+     - 39.36, 39.34
+     - 39.42, 39.35
    * - Iref' (uA)
      - 20.000
      - 20.002
      - 20.004
    * - op-amp offset, X less rmir (mV)
-     - -2.0
-     - -1.3
-     - -0.7
+     - -1.8
+     - -1.1
+     - -0.6
+   * - Vds1 of G1's elements (V)
+     - 0.128
+     - 0.183
+     - 0.236
 
-Over 1.7 to 1.9 V, G1's element moves 0.3% at ss, 0.5% at tt and 1.2% at ff. Thirty seeds at tt
-gave a cutoff sigma of 1.9%, a gain sigma of 0.11 dB and a replica-g sigma of 0.7%. The largest
-remaining terms are the elements' own mismatch against the replica (about 1.3% each) and G2's
-20/1 mirror (about 1.5% in cutoff).
+Over 1.7 to 1.9 V, G1's element moves 0.2% at ss and tt and 0.4% at ff. The mismatch record
+(``make mismatch``, doc/mismatch.rst) gives a cutoff sigma of 2.5% and a 10 kHz gain sigma of
+0.13 dB at tt. doc/failures.rst, section 3, lists what this leaves open at ss.

@@ -2,12 +2,13 @@
 
 ECHTRA is a second-order Butterworth gm-C low-pass channel filter for the baseband of a
 narrowband receiver, on SKY130. Its cutoff is 1 MHz after trim. It is built from two
-multiple-input triode-cascode OTAs (G1 and G2), two MIM capacitors of 8 pF and 4 pF, an on-chip
-tuning loop with a 5-bit trim, and a source-follower buffer that drives a 2 pF ADC load. Each
-OTA element is an nfet_01v8_lvt in triode under a wide cascode, so its transconductance is
-beta*Vds1, and Vds1 is set by the cascode gate voltage vb. The tuning loop moves vb until a
-replica pair of elements, driven at vcm plus and minus dV/2 from a resistor divider on vref, has
-a transconductance of Iref'/dV. The trim code selects dV in geometric steps of 1.2%.
+multiple-input triode-cascode OTAs (G1 and G2), two MIM capacitor banks of 8.8 pF and 3.8 pF, an
+on-chip tuning loop with a 5-bit trim, and a source-follower buffer that drives a 2 pF ADC load.
+Each OTA element is an nfet_01v8_lvt in triode under two cascodes, so its transconductance is
+beta*Vds1, and Vds1 is set by the lower cascode's gate voltage vb. The tuning loop moves vb until
+a replica built from the same elements, driven at vcm plus and minus dV/2 from a resistor divider
+on vref, has a transconductance of Iref'/(2*dV), with Iref' = 2*iref. The trim code selects dV in
+geometric steps of 1.6%. doc/tuning.rst describes the loop and why G is absolute.
 
 ## 1 Block diagram
 
@@ -17,21 +18,23 @@ vin ──►┌────┐ v1  ┌────┐ vo  ┌─────┐
   ┌───►└────┘  C1 └────┘  C2 └─────┘
   │      ▲          ▲      │
   └──────┼──────────┼──────┘  vo returns to the inverting inputs of G1 and G2
-         │ vb, vcp  │
+         │ vb, vbc, vcp
   ┌──────┴──────────┴──────────────────────────────────┐
   │ TUNE: trim divider and tap switch tree, replica     │◄── vref, iref, trim0..trim4
-  │ pair, two-stage Miller op-amp, bias                 │
+  │ elements, two-stage Miller op-amp, bias             │
   └─────────────────────────────────────────────────────┘
 ```
 
 The blocks are hand-written SPICE subcircuits under ip/, one a file. The trim divider
-(ip/echtra_divider.spice) is typed out by tools/gen_divider.py.
+(ip/echtra_divider.spice) is typed out by tools/gen_divider.py. The core (G1, G2, C1 and C2) is
+drawn by layout/echtra_core.py, and doc/echtra_core_layout.png shows the drawing.
 
 | Block | File | Ports |
 |---|---|---|
-| OTA (G1, G2) | ip/echtra_ota.spice | inp inn out vb vcp vdd vss |
-| Core | ip/echtra_core.spice | vin v1 vo vb vcp vdd vss |
-| Tuning | ip/echtra_tune.spice | vref iref trim0 trim1 trim2 trim3 trim4 vb vbr vcp vdd vss |
+| Element (OTAs and replica) | ip/echtra_element.spice | top in vb vbc vss |
+| OTA (G1, and G2 as echtra_ota_fast) | ip/echtra_ota.spice | inp inn out vb vbc vcp vdd vss |
+| Core | ip/echtra_core.spice | vin v1 vo vb vbc vcp vdd vss |
+| Tuning | ip/echtra_tune.spice | vref iref trim0 trim1 trim2 trim3 trim4 vb vbr vbc vcp vdd vss |
 | Trim divider | ip/echtra_divider.spice | vref vp vn vcm trim0 trim1 trim2 trim3 trim4 vdd vss |
 | Op-amp | ip/echtra_opamp.spice | inp inn out vbn vdd vss |
 | Buffer | ip/echtra_buf.spice | in out vbn vdd vss |
@@ -51,52 +54,80 @@ The IP's pins are listed in the next table.
 
 ## 2 Results
 
-The table gives every row of the specification at the tt, ss and ff corners. Every figure
-comes from the schematic, in the sign-off run `signoff run signoff/echtra.toml` of the first
-cut (build/signoff/echtra/spec/table.md), which ends SIGNOFF OPEN. Open rows are listed in
-signoff/pending with their reasons. The corners are tt at 1.8 V and 27 C, ss at 1.7 V and -40 C
-with high resistors and capacitors, and ff at 1.9 V and 85 C with low ones. Noise rows run at
-85 C at each corner.
+The next table gives every row of the specification and the project's own rows at the tt, ss
+and ff corners, at code 16 unless the row trims. The extracted figures come from the sign-off
+run `signoff run signoff/echtra.toml` of this commit, which simulates the extracted core with
+the tuning block and buffer as schematic and ends SIGNOFF OPEN. signoff's own table labels these
+figures "schematic", because two of the three blocks are not drawn. The schematic figures come
+from `signoff sim signoff/echtra.toml BENCH --schematic` on the same commit. The corners are tt
+at 1.8 V and 27 C, ss at 1.7 V and -40 C with high resistors and capacitors, and ff at 1.9 V
+and 85 C with low ones. Noise rows run at 85 C at each corner.
 
-| Row | Limit | tt | ss | ff | Status |
-|---|---|---|---|---|---|
-| HD3, 200 kHz, 400 mVpp | at most -40 dBc | -45.9 | -41.1 | -47.7 | met |
-| HD3, 10 mismatch samples at tt | at most -40 dBc | -47.2 to -45.0 | | | met |
-| HD3, stretch | at most -45 dBc | -45.9 | -41.1 | -47.7 | missed at ss (stretch, gates nothing) |
-| HD3 at the trimmed code, -40 C and 85 C (own row) | at most -40 dBc | -44.2, -46.3 | no figure | -44.2, -47.1 | open: the trim search ends on code 31 at ss |
-| Cutoff at code 16 | 0.85 to 1.15 MHz | 0.963 | 0.783 | 1.182 | open |
-| Cutoff at code 16, 10 mismatch samples at tt | 0.85 to 1.15 MHz | 0.881 to 1.078 | | | met |
-| Cutoff after the 27 C trim | 0.97 to 1.03 MHz | 0.999 (code 19) | no figure | 1.004 (code 7) | open |
-| Cutoff over -40 to 85 C and 1.7 to 1.9 V after trim | 0.94 to 1.06 MHz | 0.937 to 1.042 | no figure | 0.939 to 1.058 | open |
-| Gain at 10 kHz | -1 to 0 dB | -0.50 | -0.86 | -0.25 | met |
-| Gain at 10 kHz, 10 mismatch samples at tt | -1 to 0 dB | -0.72 to -0.35 | | | met |
-| Output noise, 1 kHz to 10 MHz, 85 C | at most 250 uVrms | 164.8 | 158.6 | 170.3 | met |
-| Dynamic range, 85 C | at least 55 dB | 58.7 | 59.0 | 58.4 | met |
-| Power | at most 0.8 mW | 0.363 | | | met |
-| Model cutoff against transistors | at most 2% | | | | open: no model yet |
-| 200 kHz over 4 MHz from power-up | at least 20 dB | 25.0 | 27.9 | 21.9 | met |
-| Start-up of vb to 1% | at most 50 us | 0.07 | 0.22 | 0.05 | met |
-| Tuning loop phase margin | at least 45 deg | 73.3 | 68.7 | 77.3 | met |
-| Phase margin at codes 0 and 31 (own row) | at least 45 deg | 68.0, 77.3 | 62.6, 73.8 | 72.9, 80.4 | met |
-| Start-up at codes 0 and 31 (own row) | at most 50 us | 0.12, 0.06 | 0.84, 0.28 | 0.04, 0.07 | met |
+| Row | Limit | Extracted tt / ss / ff | Schematic tt / ss / ff | Status |
+|---|---|---|---|---|
+| HD3, 200 kHz, 400 mVpp (dBc) | at most -40 | -46.0 / -42.5 / -48.3 | -46.9 / -43.4 / -49.2 | met |
+| HD3, 10 mismatch samples at tt (dBc) | at most -40 | -46.6 to -45.1 | | met |
+| HD3, stretch (dBc) | at most -45 | -46.0 / -42.5 / -48.3 | -46.9 / -43.4 / -49.2 | missed at ss (stretch, gates nothing) |
+| Cutoff at code 16 (MHz) | 0.85 to 1.15 | 0.982 / 0.854 / 1.147 | 0.992 / 0.864 / 1.154 | met (extracted) |
+| Cutoff at code 16, 10 mismatch samples at tt (MHz) | 0.85 to 1.15 | 0.945 to 1.018 | | met |
+| Cutoff after the 27 C trim (MHz) | 0.97 to 1.03 | 0.998 / 1.003 / 1.002 (codes 17, 25, 9) | 1.008 / 0.996 / 0.996 (codes 17, 24, 8) | met |
+| Cutoff over -40 to 85 C and 1.7 to 1.9 V after trim (MHz) | 0.94 to 1.06 | 0.979 to 1.025 | 0.976 to 1.023 | met |
+| Gain at 10 kHz (dB) | -1 to 0 | -0.52 / -0.50 / -0.53 | -0.52 / -0.50 / -0.54 | met |
+| Gain at 10 kHz, 10 mismatch samples at tt (dB) | -1 to 0 | -0.74 to -0.32 | | met |
+| Output noise, 1 kHz to 10 MHz, 85 C (uVrms) | at most 250 | 144.9 / 136.4 / 154.2 | 148.1 / 139.6 / 157.3 | met |
+| Dynamic range, 85 C (dB) | at least 55 | 59.8 / 60.3 / 59.3 | 59.6 / 60.1 / 59.1 | met |
+| Power (mW) | at most 0.8 | 0.598 | 0.598 | met |
+| Model cutoff against transistors (%) | at most 2 | | | open: no model yet |
+| 200 kHz over 4 MHz from power-up (dB) | at least 20 | 23.6 / 25.7 / 21.3 | 23.4 / 25.5 / 21.1 | met |
+| Start-up of vb to 1% (us) | at most 50 | 0.97 / 1.71 / 1.00 | 0.96 / 1.69 / 0.99 | met |
+| Tuning loop phase margin (deg) | at least 45 | 57.7 / 60.0 / 60.8 | 57.8 / 60.1 / 60.8 | met |
+| Q at vo (own row) | 0.69 to 0.73 | 0.708 / 0.693 / 0.729 | 0.705 / 0.691 / 0.723 | met, with 0.003 and 0.001 to spare |
+| Start-up of the replica's Vds1 to 1% (own row, us) | at most 50 | 1.31 / 1.81 / 1.10 | 1.31 / 1.78 / 1.08 | met |
+| Vds1 to 1% with vref and iref 20 us late (own row, us) | at most 50 | 1.38 / 1.85 / 1.15 | 1.35 / 1.81 / 1.12 | met |
+| Phase margin at codes 0 and 31 (own row, deg) | at least 45 | 52.7, 62.3 / 54.9, 64.5 / 57.3, 64.3 | 52.8, 62.3 / 55.0, 64.5 / 57.4, 64.4 | met |
+| Start-up at codes 0 and 31 (own row, us) | at most 50 | 0.89, 1.10 / 1.70, 1.75 / 0.90, 1.20 | 0.88, 1.09 / 1.67, 1.73 / 0.88, 1.19 | met |
+| HD3 at the trimmed code, -40 C and 85 C (own row, dBc) | at most -40 | -44.9, -46.0 / -43.6, -42.1 / -45.4, -47.8 | -45.6, -47.1 / -44.4, -43.4 / -45.8, -48.5 | met |
+
+The drawn core has its own sign-off, `signoff run signoff/echtra_core.toml`, which ends SIGNOFF
+PASS on this commit. Magic and the kit's KLayout deck find no DRC error, netgen matches the
+extraction to ip/echtra_core.spice, the planted open via is caught by LVS, and the cutoff at vo
+reads 0.854 to 1.147 MHz over the three corners (extracted). The core is 182.0 by 186.4 um.
+
+Longer records run outside CI, each written by its own make target into doc/. They are the
+mismatch record (doc/mismatch.rst, schematic, 60 seeds at tt and 20 at ss and ff), the
+convergence run (doc/convergence.rst, schematic), and the crossings (doc/crossings.rst,
+schematic). doc/failures.rst keeps every design failure and the figures that are met with little
+margin.
 
 ## 3 Use
 
 `make sim` runs the whole IP at the typical corner and prints its cutoff, gain at 10 kHz, HD3
-and power. `make test` builds the gm/ID tables, runs the project's own tests with pytest, and
-then `signoff run` on every configuration in signoff/. It fails on SIGNOFF FAIL or SIGNOFF
-ERROR. `make crossings` runs the shortest benches at the corner crossings outside CI
-(doc/crossings.rst).
+and power. `make test` builds the gm/ID tables and the core's GDS, runs the project's own tests
+with pytest, and then `signoff run` on every configuration in signoff/. It fails on SIGNOFF FAIL
+or SIGNOFF ERROR. Both commands first build a Python venv in build/venv from requirements.txt,
+and put it ahead on PATH for everything that they run.
 
-The tools below must be on the machine. `.ci/run` installs make and the Python packages
-(numpy, pytest, into build/venv) and checks for the rest.
+The targets below run outside CI.
+
+| Target | Runs | Time on 8 cores |
+|---|---|---|
+| `make layout` | layout/echtra_core.py, writing build/gds/echtra_core.gds | seconds |
+| `make probe` | replica g, Iref', element G and triode margin at each corner and supply (schematic) | 1 minute |
+| `make crossings` | every bench at the corner crossings (doc/crossings.rst) | 2 minutes |
+| `make mismatch` | ac and tran with fixed seeds, writing doc/mismatch.rst | 6 minutes |
+| `make convergence` | each transient bench by method and step, writing doc/convergence.rst | 35 minutes |
+| `make check-divider` | every trim code at tt, ss and ff | 14 minutes |
+
+The tools below must be on the machine. `.ci/run` installs make and python3-venv, and the
+Makefile installs the Python packages (numpy, pytest and gdstk) into its venv.
 
 | Tool | Use |
 |---|---|
 | ngspice 45 | every simulation, one thread a run |
-| SKY130 PDK under PDK_ROOT | the combined device models |
+| SKY130 PDK under PDK_ROOT | the combined device models, the layer map and the DRC decks |
+| Magic, netgen and KLayout | DRC, extraction and LVS, run by signoff |
 | signoff | the project's sign-off |
-| Python 3 with numpy and pytest | gm/ID tables, measurements and tests |
+| Python 3 with numpy, pytest and gdstk | gm/ID tables, measurements, the drawing and tests |
 | make | build and test entry points |
 
 signoff is the project's sign-off. Its last line is its verdict, and only SIGNOFF PASS is signed
@@ -108,8 +139,9 @@ or SIGNOFF ERROR fails CI.
 | Folder | Contents |
 |---|---|
 | ip/ | the circuit, one block a file |
+| layout/ | the core's drawing script |
 | benches/ | ngspice testbenches, their post-processing and the trim search |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tools/ | gm/ID tables, model headers, measurements, the divider generator and the crossings |
-| tests/ | pytest tests, with their own inputs in tests/cases/ |
-| doc/ | design review, design failures and crossing runs |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| tools/ | gm/ID tables, model headers, measurements, the divider generator, the records and the layout plot |
+| tests/ | pytest tests, with their own inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | design review, tuning, design failures, crossings, mismatch and convergence records |
