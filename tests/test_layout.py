@@ -57,7 +57,10 @@ def trim_sizes(path):
     return sizes
 
 
-@pytest.mark.parametrize("case, size", [(None, (5.4, 5.4)), ("layout_trim_size.toml", (6.0, 4.5))])
+TRIM = (echtra_core.SIZES["c2_trim"]["w"], echtra_core.SIZES["c2_trim"]["l"])
+
+
+@pytest.mark.parametrize("case, size", [(None, TRIM), ("layout_trim_size.toml", (6.0, 4.5))])
 def test_trim_is_drawn_at_its_table_size(tmp_path, case, size):
     done, out = draw(tmp_path, *(["--sizes", str(CASES / case)] if case else []))
     assert done.returncode == 0, done.stderr
