@@ -1,14 +1,14 @@
 # ECHTRA
 
 ECHTRA is a second-order Butterworth gm-C low-pass channel filter for the baseband of a narrowband
-receiver, on SKY130. Its cutoff is 1 MHz after trim. It is built from two multiple-input triode-
-cascode OTAs (G1 and G2), two MIM capacitor banks of about 8.9 pF and 3.8 pF, an on-chip tuning
-loop with a 5-bit trim, and a source-follower buffer that drives a 2 pF ADC load. Each OTA element
-is an nfet_01v8_lvt in triode under two cascodes, so its transconductance is beta*Vds1, and Vds1
-is set by the lower cascode's gate voltage vb. The tuning loop moves vb until a replica built from
-the same elements, driven at vcm plus and minus dV/2 from a resistor divider on vref, has a
-transconductance of Iref'/(2*dV), with Iref' = 2*iref. The trim code selects dV in geometric steps
-of 1.6%. doc/tuning.rst describes the loop and why G is absolute.
+receiver, on SKY130. Its cutoff is 1 MHz after trim. It is built from two multiple-input
+triode-cascode OTAs (G1 and G2), two MIM capacitor banks of about 8.9 pF and 3.8 pF, an on-chip
+tuning loop with a 5-bit trim, and a source-follower buffer that drives a 2 pF ADC load. Each OTA
+element is an nfet_01v8_lvt in triode under two cascodes, so its transconductance is beta*Vds1,
+and Vds1 is set by the lower cascode's gate voltage vb. The tuning loop moves vb until a replica
+built from the same elements, driven at vcm plus and minus dV/2 from a resistor divider on vref,
+has a transconductance of Iref'/(2*dV), with Iref' = 2*iref. The trim code selects dV in geometric
+steps of 1.6%. doc/tuning.rst describes the loop and why G is absolute.
 
 ## 1 Block diagram
 
