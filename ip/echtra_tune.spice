@@ -15,11 +15,9 @@
 XDIV  vref vp vn vcm trim0 trim1 trim2 trim3 trim4 vdd vss echtra_divider
 
 * --------------------------------------------------------------------------------------------------
-* Loop reference and upper cascode bias
+* Upper cascode bias
 * --------------------------------------------------------------------------------------------------
-* X returns to its own divider of twelve 25 kOhm units, with vcmx at 10/12 of vref. Tied to the
-* trim divider's vcm, the error current of X would shift vp and vn apart and close a positive loop
-* through dV.
+* twelve 25 kOhm units from vref, apart from the trim divider so nothing loads its taps
 XRD1   vref  vcbx vss  sky130_fd_pr__res_high_po_0p35 l=24.15
 XRD2   vcbx  vcmx vss  sky130_fd_pr__res_high_po_0p35 l=24.15
 XRD3   vcmx  xm3  vss  sky130_fd_pr__res_high_po_0p35 l=24.15
@@ -102,8 +100,9 @@ XRC2B x    vcp  rpo  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8  as=5.8  pd
 * --------------------------------------------------------------------------------------------------
 * Loop
 * --------------------------------------------------------------------------------------------------
-* Rx keeps X from being a second integrator; 50 kOhm holds the op-amp offset's share of Iref'
-* near 0.2%
+* The op-amp holds X at the replica mirror's diode node rmir, and Rx returns X there, so both
+* sides of that mirror sit at one drain voltage at every corner. Rx keeps X from being a second
+* integrator, and at 60 kOhm holds the op-amp offset's share of Iref' near 0.2%.
 XRX   x    rmir vss      sky130_fd_pr__res_high_po_0p35 l=59.3
 XOP   rmir x    vb  iref vdd vss echtra_opamp
 
