@@ -7,12 +7,12 @@
 * --------------------------------------------------------------------------------------------------
 * First stage
 * --------------------------------------------------------------------------------------------------
-* 5 uA at gm/ID 11 (nfet_01v8_lvt tt table, L 4, VDS 0.4); 32 um2 a device for offset
-XM1  d1   inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XM2  o1   inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+* 5 uA at gm/ID 3.7 (nfet_01v8_lvt, L 16): a gm near 19 uS puts the loop's crossover near
+* 0.5 MHz with a 10 pF Miller capacitor, and 32 um2 a device holds the offset near 1 mV
+XM1  d1   inn tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XM2  o1   inp tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
-* gm/ID 6.6, vdsat 0.28 V (pfet_01v8_lvt tt table, L 2, VSD 0.9); lvt keeps d1 above the
-* pair's saturation at ss, -40 C and 1.7 V
+* gm/ID 4, vdsat 0.44 V (pfet_01v8_lvt, L 8); in strong inversion the load adds little offset
 XM3  d1   d1  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XM4  o1   d1  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
@@ -24,7 +24,7 @@ XMTC  tail vbn  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58
 * --------------------------------------------------------------------------------------------------
 * Second stage
 * --------------------------------------------------------------------------------------------------
-* twice the density of the load, so o1 sits at d1 for 10 uA (no systematic offset)
+* four units at the load's density, so o1 sits at d1 (no systematic offset)
 XM6A  out  o1  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 XM6B  out  o1  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 XM6C  out  o1  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
