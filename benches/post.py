@@ -38,11 +38,17 @@ def show(name, value, digits=6):
 # Benches
 # --------------------------------------------------------------------------------------------------
 
-def ac(where):
-    data = measure.read_wrdata(where / "ac.dat", ["vout", "vo"], complex_data=True)
-    gain = 20 * np.log10(np.abs(data["vout"]))
+def response(path, vectors):
+    """Cutoff and 10 kHz gain of the first vector of an ac record; the record's vectors."""
+    data = measure.read_wrdata(path, vectors, complex_data=True)
+    gain = 20 * np.log10(np.abs(data[vectors[0]]))
     show("fc_hz", measure.cutoff(data["x"], gain))
     show("gain_10k_db", measure.gain_at(data["x"], gain, 10e3))
+    return data
+
+
+def ac(where):
+    data = response(where / "ac.dat", ["vout", "vo"])
 
     # Q at the core's output, so the buffer's pole does not bias it
     f0, q = measure.resonance(data["x"], data["vo"])
@@ -51,10 +57,7 @@ def ac(where):
 
 
 def core(where):
-    data = measure.read_wrdata(where / "core.dat", ["vo"], complex_data=True)
-    gain = 20 * np.log10(np.abs(data["vo"]))
-    show("fc_hz", measure.cutoff(data["x"], gain))
-    show("gain_10k_db", measure.gain_at(data["x"], gain, 10e3))
+    response(where / "core.dat", ["vo"])
 
 
 def tran(where):

@@ -192,7 +192,7 @@ def resonance(freq, response, ref_freq=10e3):
     past = (lag >= 90.0) & (freq > ref_freq)
     crossings = np.nonzero(past[1:] & ~past[:-1])[0]
     if crossings.size == 0:
-        raise MeasureError(f"phase never lags 90 degrees behind {ref_freq:g} Hz")
+        raise MeasureError(f"phase never lags 90 degrees above {ref_freq:g} Hz")
     index = crossings[0]
     fraction = (90.0 - lag[index]) / (lag[index + 1] - lag[index])
     log_f0 = logf[index] + fraction * (logf[index + 1] - logf[index])
