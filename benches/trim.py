@@ -4,7 +4,6 @@
 # ==================================================================================================
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -35,32 +34,8 @@ def environment(name):
     return value
 
 
-def flatten(path, netlist):
-    """Deck text with its bench includes inlined; the IP's cells come from the sign-off netlist."""
-    lines = []
-    for line in path.read_text().splitlines():
-        match = re.match(r"(?i)^\.include\s+(\S+)", line)
-        if not match:
-            lines.append(line)
-            continue
-        target = (path.parent / match.group(1)).resolve()
-        if target == (ROOT / "ip" / "echtra.spice").resolve():
-            lines.append(f".include {netlist}")
-            lines += [item for item in target.read_text().splitlines()
-                      if not re.match(r"(?i)^\.include\s", item)]
-        elif target.parent == path.parent.resolve():
-            lines += flatten(target, netlist).splitlines()
-        else:
-            raise TrimError(f"{path.name} includes {target}, which the trim search cannot place")
-    return "\n".join(lines) + "\n"
-
-
 def deck(bench_path, header, netlist, code):
-    body = flatten(bench_path, netlist)
-    body, count = re.subn(r"(?m)^\.param\s+code\s*=\s*\S+", f".param code = {code}", body)
-    if count != 1:
-        raise TrimError(f"{bench_path.name} sets no single trim code")
-    return header.rstrip() + "\n" + body.partition("\n")[2]
+    return kit.bench_deck(bench_path, header, netlist, code)
 
 
 def simulate(bench, header, netlist, code, folder):

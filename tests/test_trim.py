@@ -38,7 +38,7 @@ def test_deck_takes_cells_from_the_netlist_and_sets_the_code():
 def test_deck_without_a_code_fails(tmp_path):
     bench = tmp_path / "bench.sp"
     bench.write_text("* bench\nV1 a 0 1\n.end\n")
-    with pytest.raises(trim.TrimError):
+    with pytest.raises(trim.kit.KitError):
         trim.deck(bench, "* header\n", "/tmp/cells.spice", 3)
 
 

@@ -12,6 +12,7 @@ from pathlib import Path
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 PDK = os.environ.get("PDK", "sky130A")
 COMBINED = PDK_ROOT / PDK / "libs.tech" / "combined"
+ROOT = Path(__file__).resolve().parent.parent
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 PASSIVES = {"nom": "typical", "low": "low", "high": "high"}
@@ -88,6 +89,55 @@ def bench_text(deck_path):
             line = f".include {(deck_path.parent / match.group(1)).resolve()}"
         lines.append(line)
     return "\n".join(lines[1:]) + "\n"
+
+
+def flatten(deck_path, netlist):
+    """Deck text with its bench includes inlined; the IP's cells come from the sign-off netlist.
+
+    The include of ip/echtra.spice becomes an include of the netlist followed by the top level's
+    own lines, so its blocks come from the netlist and its top level and wire loads from ip/.
+    """
+    deck_path = Path(deck_path)
+    if not deck_path.is_file():
+        raise KitError(f"no deck {deck_path}")
+    top = (ROOT / "ip" / "echtra.spice").resolve()
+    lines = []
+    for line in deck_path.read_text().splitlines():
+        match = re.match(r"(?i)^\.include\s+(\S+)", line)
+        if not match:
+            lines.append(line)
+            continue
+        target = (deck_path.parent / match.group(1)).resolve()
+        if target == top:
+            lines.append(f".include {netlist}")
+            lines += [item for item in target.read_text().splitlines()
+                      if not re.match(r"(?i)^\.include\s", item)]
+        elif target.parent == deck_path.parent.resolve():
+            lines += flatten(target, netlist).splitlines()
+        else:
+            raise KitError(f"{deck_path.name} includes {target}, which cannot be placed here")
+    return "\n".join(lines) + "\n"
+
+
+def bench_deck(deck_path, header, netlist, code=None):
+    """A bench as one deck after a header, its cells from the netlist, at a trim code if given."""
+    body = flatten(deck_path, netlist)
+    if code is not None:
+        body, count = re.subn(r"(?m)^\.param\s+code\s*=\s*\S+", f".param code = {code}", body)
+        if count != 1:
+            raise KitError(f"{Path(deck_path).name} sets no single trim code")
+    return header.rstrip() + "\n" + body.partition("\n")[2]
+
+
+def fixture_deck(header, netlist, source, control, code=16):
+    """ECHTRA in its bench fixture with steady supplies, a source line and control lines."""
+    lines = [bench_deck(ROOT / "benches" / "fixture.spice", header, netlist, code).rstrip(),
+             bench_text(ROOT / "benches" / "supplies.spice").rstrip(),
+             source,
+             ".control"]
+    lines += list(control)
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def corner_header(name, **override):

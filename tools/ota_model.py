@@ -1,0 +1,348 @@
+# ==================================================================================================
+# ota_model.py  OTA model terms from block simulations, and the model filter
+# ==================================================================================================
+"""Terms of the Verilog-A OTA from its block at the filter's operating point, and decks that run
+the filter with model OTAs in place of the core's transconductors."""
+
+import math
+import re
+from pathlib import Path
+
+import numpy as np
+
+import kit
+import measure
+
+ROOT = Path(__file__).resolve().parent.parent
+OSDI = ROOT / "build" / "model" / "echtra_ota.osdi"
+
+LOW_HZ  = 10e3
+HIGH_HZ = 1e6
+
+# swing of the DC sweeps about each gate's operating point, V
+SWEEP_SPAN = 0.45
+SWEEP_STEP = 0.01
+
+# steps of the output's DC level, either side of its operating point, V
+OUT_STEP  = 0.1
+OUT_STEPS = 4
+
+# the core's transconductors and the pins of each at the filter's nodes
+OTAS = {
+    "g1": {"subckt": "echtra_ota",      "inp": "vin", "inn": "vo", "out": "v1"},
+    "g2": {"subckt": "echtra_ota_fast", "inp": "v1",  "inn": "vo", "out": "vo"},
+}
+NODES = ("vin", "v1", "vo", "vb", "vbc", "vcp")
+ORDER = 9
+TERMS = ("gp", "gn", "go", "ko2", "ko3", "lamp", "lamn", "cinp", "cinn", "cout", "gcas", "ccas",
+         "gmir", "cmir") + tuple(f"k{side}{order}" for side in "pn" for order in range(2, ORDER + 1))
+
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+
+
+class ModelError(Exception):
+    pass
+
+
+# --------------------------------------------------------------------------------------------------
+# Operating point of the transistor filter
+# --------------------------------------------------------------------------------------------------
+
+def operating_point(header, netlist, folder, code=16):
+    """Nodes of the filter, its tuning and its bias at a trim code, from the transistors."""
+    control = ["op"]
+    for node in NODES:
+        target = "vin" if node == "vin" else f"xdut.{node}"
+        control += [f"let op_{node} = v({target})", f"print op_{node}"]
+    deck = kit.fixture_deck(header, netlist, "VIN   src   0 dc 1.0", control, code)
+    log = kit.run(deck, folder, name="op")
+    found = kit.figures(log)
+    point = {}
+    for node in NODES:
+        value = found.get(f"op_{node}")
+        if value is None or not math.isfinite(value):
+            raise ModelError(f"the operating point in {folder} has no value of {node}")
+        point[node] = value
+    return point
+
+
+# --------------------------------------------------------------------------------------------------
+# OTA block runs
+# --------------------------------------------------------------------------------------------------
+
+def block_text(files=("echtra_element.spice", "echtra_ota.spice")):
+    """The OTA blocks' schematics, their includes dropped, as one text."""
+    lines = []
+    for name in files:
+        path = ROOT / "ip" / name
+        if not path.is_file():
+            raise ModelError(f"no block schematic {path}")
+        lines += [line for line in path.read_text().splitlines()
+                  if not re.match(r"(?i)^\.include\s", line)]
+    return "\n".join(lines) + "\n"
+
+
+def out_sweep(source, vout):
+    span = OUT_STEP * OUT_STEPS
+    return f"{source} {vout - span:.6f} {vout + span + OUT_STEP / 10:.6f} {OUT_STEP:g}"
+
+
+def block_deck(header, blocks, subckt, pins, bias, vdd="{vdd}"):
+    """One OTA block at its operating point: three AC copies and two DC sweeps.
+
+    Copy a drives inp, b drives inn and c drives out, each with the other pins held at their
+    operating voltages. Copies d and e sweep inp and inn at each of several output levels.
+    """
+    vinp, vinn, vout = pins
+    lines = [header.rstrip(), blocks.rstrip(), "",
+             f"VDD   vdd  0 {vdd}",
+             f"VB    vb   0 {bias['vb']:.6f}",
+             f"VBC   vbc  0 {bias['vbc']:.6f}",
+             f"VCP   vcp  0 {bias['vcp']:.6f}"]
+    for copy in "abcde":
+        drive = {"a": "p", "b": "n", "c": "o"}.get(copy)
+        for pin, value in (("p", vinp), ("n", vinn), ("o", vout)):
+            ac = " ac 1" if pin == drive else ""
+            lines.append(f"V{pin.upper()}{copy.upper()}   {pin}{copy}   0 dc {value:.6f}{ac}")
+        lines.append(f"X{copy.upper()}    p{copy} n{copy} o{copy} vb vbc vcp vdd 0 {subckt}")
+    lines += [
+        ".control",
+        f"ac lin 1 {LOW_HZ:g} {LOW_HZ:g}",
+        "wrdata ota_low.dat i(VOA) i(VOB) i(VOC) i(VPA) i(VNB)",
+        f"ac lin 1 {HIGH_HZ:g} {HIGH_HZ:g}",
+        "wrdata ota_high.dat i(VOA) i(VOB) i(VOC) i(VPA) i(VNB)",
+        f"dc VPD {vinp - SWEEP_SPAN:.6f} {vinp + SWEEP_SPAN:.6f} {SWEEP_STEP:g} {out_sweep('VOD', vout)}",
+        "wrdata ota_dcp.dat v(od) i(VOD)",
+        f"dc VNE {vinn - SWEEP_SPAN:.6f} {vinn + SWEEP_SPAN:.6f} {SWEEP_STEP:g} {out_sweep('VOE', vout)}",
+        "wrdata ota_dcn.dat v(oe) i(VOE)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _admittances(path):
+    try:
+        data = measure.read_wrdata(path, ["out_p", "out_n", "out_o", "in_p", "in_n"],
+                                   complex_data=True)
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from error
+    if data["x"].size != 1:
+        raise ModelError(f"{path} holds {data['x'].size} frequencies, expected one")
+    return float(data["x"][0]), {name: complex(data[name][0]) for name in data if name != "x"}
+
+
+def _sweep(path, centre, out_centre):
+    """Gate offsets, output offsets and currents of one input's DC sweeps."""
+    try:
+        data = measure.read_wrdata(path, ["out", "i"])
+    except measure.MeasureError as error:
+        raise ModelError(str(error)) from error
+    x = data["x"] - centre
+    y = data["out"] - out_centre
+    levels = 2 * OUT_STEPS + 1
+    if x.size % levels:
+        raise ModelError(f"{path} holds {x.size} points, not {levels} whole sweeps")
+    count = x.size // levels
+    if count < 4 * ORDER or x[0] > -0.9 * SWEEP_SPAN or x[count - 1] < 0.9 * SWEEP_SPAN:
+        raise ModelError(f"{path} does not span the sweep")
+    shape = (levels, count)
+    x, y, current = x.reshape(shape), y.reshape(shape), data["i"].reshape(shape)
+    if not np.allclose(y, y[:, :1], atol=1e-6) or abs(y[OUT_STEPS, 0]) > 1e-6:
+        raise ModelError(f"{path}: the output levels are not the sweep's own")
+    return x, y, current
+
+
+def _shape(path, centre, out_centre, sign, go):
+    """One input's polynomial about its operating point, and the output's hold on it.
+
+    The sweep at the output's operating level gives the polynomial. The other levels give the
+    output's own conductance curve and the share by which the output's level scales the input's
+    current, fitted together by least squares.
+    """
+    x, y, current = _sweep(path, centre, out_centre)
+    middle = OUT_STEPS
+    current = sign * (current - np.interp(0.0, x[middle], current[middle]))
+    coefficients = np.polynomial.polynomial.polyfit(x[middle], current[middle], ORDER)
+    slope = coefficients[1]
+    if not slope > 0:
+        raise ModelError(f"{path}: the current does not rise with the gate")
+    shape = [coefficients[k] / slope for k in range(2, ORDER + 1)]
+
+    # current = f(x) (1 + l y) - sign (go y + go2 y^2 + go3 y^3)
+    element = np.polynomial.polynomial.polyval(x, coefficients)
+    rest = (current - element).ravel()
+    basis = np.column_stack([(element * y).ravel(), -sign * y.ravel() ** 2, -sign * y.ravel() ** 3])
+    rest = rest + sign * go * y.ravel()
+    (share, go2, go3), *_ = np.linalg.lstsq(basis, rest, rcond=None)
+    return slope, shape, share, go2, go3
+
+
+def ota_terms(folder, pins):
+    """Model terms of one OTA from the records that block_deck wrote in folder."""
+    folder = Path(folder)
+    low_hz, low = _admittances(folder / "ota_low.dat")
+    high_hz, high = _admittances(folder / "ota_high.dat")
+    w_high = 2 * math.pi * high_hz
+
+    # currents into the held pins' sources: the block delivers out_p and draws out_n and out_o
+    gp, gn = low["out_p"].real, -low["out_n"].real
+    terms = {
+        "gp":   gp,
+        "gn":   gn,
+        "go":   -low["out_o"].real,
+        "cout": -high["out_o"].imag / w_high,
+        "cinp": -high["in_p"].imag / w_high,
+        "cinn": -high["in_n"].imag / w_high,
+    }
+
+    # excess phase: the inn path's is the element's, taken as one pole at its cascode, and the
+    # inp path's beyond it is the mirror's
+    element = -math.atan2(-high["out_n"].imag, -high["out_n"].real)
+    mirror = -math.atan2(high["out_p"].imag, high["out_p"].real) - element
+    for label, lag in (("inn path", element), ("mirror", mirror)):
+        if not 0 <= lag < math.pi / 4:
+            raise ModelError(f"{folder}: the {label} lags by {math.degrees(lag):.2f} deg")
+    terms["gcas"] = gn
+    terms["ccas"] = gn * math.tan(element) / w_high
+    terms["gmir"] = gp
+    terms["cmir"] = gp * math.tan(mirror) / w_high
+
+    for name in ("gp", "gn", "go", "cout", "cinp", "cinn"):
+        value = terms[name]
+        if not math.isfinite(value) or value < 0 or (name in ("gp", "gn") and value == 0):
+            raise ModelError(f"{folder}: {name} = {value:g} is not a block's figure")
+
+    # nonlinear shape of each input, and the output's hold on it, from its sweeps
+    slope_p, shape_p, terms["lamp"], go2, go3 = _shape(folder / "ota_dcp.dat", pins[0], pins[2],
+                                                     1.0, terms["go"])
+    slope_n, shape_n, terms["lamn"], *_ = _shape(folder / "ota_dcn.dat", pins[1], pins[2], -1.0,
+                                               terms["go"])
+    terms["ko2"] = go2 / terms["go"] if terms["go"] > 0 else 0.0
+    terms["ko3"] = go3 / terms["go"] if terms["go"] > 0 else 0.0
+    for order, (kp, kn) in enumerate(zip(shape_p, shape_n), start=2):
+        terms[f"kp{order}"] = kp
+        terms[f"kn{order}"] = kn
+    terms["gp_dc"] = slope_p
+    terms["gn_dc"] = slope_n
+    return terms
+
+
+def ota_block(header, blocks, name, point, folder, vdd="{vdd}"):
+    """Run one of the core's OTAs alone at the filter's operating point; its model terms."""
+    ota = OTAS[name]
+    pins = (point[ota["inp"]], point[ota["inn"]], point[ota["out"]])
+    kit.run(block_deck(header, blocks, ota["subckt"], pins, point, vdd=vdd), folder, name=name)
+    terms = ota_terms(folder, pins)
+    terms.update(vinp0=pins[0], vinn0=pins[1], vout0=pins[2])
+    return terms
+
+
+# --------------------------------------------------------------------------------------------------
+# Model filter
+# --------------------------------------------------------------------------------------------------
+
+def _joined(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def core_capacitors(netlist_text):
+    """The core's MIM units and wire capacitance on its signal nets, as netlist lines.
+
+    A wire capacitor to a net other than vin, v1, vo or vss is taken to vss.
+    """
+    body = None
+    for line in _joined(netlist_text):
+        fields = line.split()
+        if not fields:
+            continue
+        head = fields[0].lower()
+        if head == ".subckt" and len(fields) > 1 and fields[1] == "echtra_core":
+            body = []
+            ports = fields[2:]
+        elif head == ".ends" and body is not None:
+            break
+        elif body is not None:
+            body.append(fields)
+    if body is None:
+        raise ModelError("the netlist has no echtra_core")
+    if ports[:3] != ["vin", "v1", "vo"] or "vss" not in ports:
+        raise ModelError(f"echtra_core has ports {' '.join(ports)}, expected vin v1 vo ... vss")
+
+    signal = {"vin", "v1", "vo"}
+    lines = []
+    units = 0
+    for fields in body:
+        name = fields[0]
+        if name.lower().startswith("x") and MIM in fields:
+            top, bottom = fields[1], fields[2]
+            if top == bottom:
+                continue
+            if top not in signal or bottom != "vss":
+                raise ModelError(f"MIM {name} sits between {top} and {bottom}")
+            lines.append(" ".join(fields))
+            units += 1
+        elif name.lower().startswith("c") and len(fields) >= 4:
+            a, b = fields[1], fields[2]
+            if a not in signal and b not in signal:
+                continue
+            a = a if a in signal else "vss"
+            b = b if b in signal else "vss"
+            if a != b:
+                lines.append(f"{name} {a} {b} {fields[3]}")
+    if units == 0:
+        raise ModelError("the core has no MIM unit on vin, v1 or vo")
+    return lines
+
+
+def model_card(name, terms):
+    values = " ".join(f"{key}={terms[key]:.8g}" for key in ("vinp0", "vinn0", "vout0") + TERMS)
+    values += f" xlim={SWEEP_SPAN:g}"
+    return f".model {name} echtra_ota {values}"
+
+
+def model_core(terms, capacitors):
+    """The core with model OTAs in place of G1 and G2, and its capacitors as drawn."""
+    lines = [model_card("echtra_g1_model", terms["g1"]),
+             model_card("echtra_g2_model", terms["g2"]),
+             ".subckt echtra_core_model vin v1 vo vb vbc vcp vdd vss",
+             "NG1 vin vo v1 echtra_g1_model",
+             "NG2 v1  vo vo echtra_g2_model"]
+    lines += capacitors
+    lines.append(".ends echtra_core_model")
+    return "\n".join(lines) + "\n"
+
+
+def swap_core(text, core, osdi=OSDI):
+    """A transistor deck with the model core in place of echtra_core."""
+    osdi = Path(osdi)
+    if not osdi.is_file():
+        raise ModelError(f"no compiled model {osdi} (make model)")
+    text, count = re.subn(r"(?m)^(XCORE\s.*\s)echtra_core\s*$", r"\1echtra_core_model", text)
+    if count != 1:
+        raise ModelError("the top level places no single echtra_core")
+    text, count = re.subn(r"(?m)^\.control\s*$", f".control\npre_osdi {osdi}", text)
+    if count != 1:
+        raise ModelError("the deck has no single control section")
+    return text.replace(".control", core.rstrip() + "\n\n.control", 1)
+
+
+def model_deck(bench_path, header, netlist, core, code=16, osdi=OSDI):
+    """A transistor bench with the model core in place of echtra_core."""
+    return swap_core(kit.bench_deck(bench_path, header, netlist, code), core, osdi)
+
+
+def filter_terms(header, netlist, folder, code=16, vdd="{vdd}"):
+    """Operating point and both OTAs' terms at a code; the model core's text."""
+    folder = Path(folder)
+    point = operating_point(header, netlist, folder / "op", code)
+    blocks = block_text()
+    terms = {name: ota_block(header, blocks, name, point, folder / name, vdd=vdd) for name in OTAS}
+    capacitors = core_capacitors(Path(netlist).read_text())
+    return point, terms, model_core(terms, capacitors)
