@@ -9,14 +9,15 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 GMID    := build/gmid/.built
 CORE_GDS := build/gds/echtra_core.gds
+OSDI     := build/model/echtra_ota.osdi
 
-.PHONY: all venv gmid layout divider check-divider sim test pytest signoff crossings mismatch convergence \
-        probe clean
+.PHONY: all venv gmid layout model divider check-divider sim test pytest signoff crossings mismatch convergence \
+        probe records plots clean
 
 # signoff runs the benches' post steps with python3 from PATH, so the venv leads it
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-all: venv gmid layout
+all: venv gmid layout model
 
 # --------------------------------------------------------------------------------------------------
 # Build
@@ -39,6 +40,12 @@ layout: $(CORE_GDS)
 
 $(CORE_GDS): layout/echtra_core.py $(VENV)/.installed
 	$(PYTHON) layout/echtra_core.py
+
+model: $(OSDI)
+
+$(OSDI): model/echtra_ota.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
 
 # ip/echtra_divider.spice is generated and committed; this rewrites it
 divider: venv
@@ -91,6 +98,18 @@ probe: all
 	        || exit 1; \
 	    $(SIGNOFF) sim signoff/echtra.toml margin --schematic --corner $$corner || exit 1; \
 	done
+
+# model records at tt, ss and ff, about 40 minutes; writes doc/records.rst and two of its curves,
+# failed points included
+records: all
+	@$(SIGNOFF) sim signoff/echtra.toml records; status=$$?; \
+	    $(PYTHON) tools/model_records.py && \
+	    $(PYTHON) tools/plots.py distortion --out doc/hd_amplitude.png && \
+	    $(PYTHON) tools/plots.py trim --out doc/trim_codes.png && exit $$status
+
+# the response curve, from the last run of signoff run signoff/echtra.toml
+plots: venv
+	$(PYTHON) tools/plots.py response --out doc/response.png
 
 # every trim code at tt, ss and ff; about 14 minutes
 check-divider: venv
