@@ -3,7 +3,6 @@
 # model.py  Model filter against the transistor filter, one corner
 # ==================================================================================================
 
-import os
 import sys
 from pathlib import Path
 
@@ -17,22 +16,15 @@ CODE = 16
 BENCH = ROOT / "benches" / "ac.sp"
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise ota_model.ModelError(f"{name} is not set")
-    return value
-
-
 def main(argv):
     if len(argv) != 1:
         print("usage: model.py (run by signoff, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR)",
               file=sys.stderr)
         return 2
     try:
-        header = Path(environment("SIGNOFF_HEADER")).read_text()
-        netlist = environment("SIGNOFF_NETLIST")
-        folder = Path(environment("SIGNOFF_DIR"))
+        header = Path(kit.environment("SIGNOFF_HEADER")).read_text()
+        netlist = kit.environment("SIGNOFF_NETLIST")
+        folder = Path(kit.environment("SIGNOFF_DIR"))
         if not Path(netlist).is_file():
             raise ota_model.ModelError(f"no netlist {netlist}")
 

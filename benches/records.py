@@ -5,7 +5,6 @@
 
 import csv
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -41,13 +40,6 @@ FIELDS = ("record", "source", "temp", "code", "mvpp", "tone_hz", "figure", "valu
 
 class RecordError(Exception):
     pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise RecordError(f"{name} is not set")
-    return value
 
 
 # --------------------------------------------------------------------------------------------------
@@ -134,11 +126,11 @@ def main(argv):
               "SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
-        header = Path(environment("SIGNOFF_HEADER")).read_text()
-        netlist = environment("SIGNOFF_NETLIST")
-        folder = Path(environment("SIGNOFF_DIR"))
-        corner = environment("SIGNOFF_CORNER")
-        temp = float(environment("SIGNOFF_TEMP"))
+        header = Path(kit.environment("SIGNOFF_HEADER")).read_text()
+        netlist = kit.environment("SIGNOFF_NETLIST")
+        folder = Path(kit.environment("SIGNOFF_DIR"))
+        corner = kit.environment("SIGNOFF_CORNER")
+        temp = float(kit.environment("SIGNOFF_TEMP"))
         if not Path(netlist).is_file():
             raise RecordError(f"no netlist {netlist}")
         record = Record(folder / "records.csv", temp)

@@ -3,7 +3,6 @@
 # trim.py  Trim search at 27 C and 1.8 V, then one bench
 # ==================================================================================================
 
-import os
 import sys
 from pathlib import Path
 
@@ -23,17 +22,6 @@ FINAL = {
 }
 
 
-class TrimError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise TrimError(f"{name} is not set")
-    return value
-
-
 def deck(bench_path, header, netlist, code):
     return kit.bench_deck(bench_path, header, netlist, code)
 
@@ -49,11 +37,11 @@ def main(argv):
         return 2
     bench = argv[1]
     try:
-        header = Path(environment("SIGNOFF_HEADER")).read_text()
-        netlist = environment("SIGNOFF_NETLIST")
-        folder = Path(environment("SIGNOFF_DIR"))
-        temp = float(environment("SIGNOFF_TEMP"))
-        vdd = float(environment("SIGNOFF_VDD"))
+        header = Path(kit.environment("SIGNOFF_HEADER")).read_text()
+        netlist = kit.environment("SIGNOFF_NETLIST")
+        folder = Path(kit.environment("SIGNOFF_DIR"))
+        temp = float(kit.environment("SIGNOFF_TEMP"))
+        vdd = float(kit.environment("SIGNOFF_VDD"))
 
         # search at 27 C and 1.8 V on this corner's models
         search = kit.retarget(header, temp=TRIM_TEMP, vdd=TRIM_VDD)
@@ -68,7 +56,7 @@ def main(argv):
         # the bench where the row asks, with the trimmed code
         here = kit.retarget(header, temp=temp, vdd=vdd)
         final = simulate(bench, here, netlist, code, folder / "final")
-    except (TrimError, kit.KitError, measure.MeasureError, KeyError, ValueError, OSError) as error:
+    except (kit.KitError, measure.MeasureError, KeyError, ValueError, OSError) as error:
         print(f"trim.py: {error}", file=sys.stderr)
         return 1
 

@@ -2,7 +2,6 @@
 # test_model_records.py  Model records document, its curves and the records bench
 # ==================================================================================================
 
-import importlib.util
 import os
 import shutil
 import subprocess

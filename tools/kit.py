@@ -36,6 +36,14 @@ class KitError(Exception):
     pass
 
 
+def environment(name):
+    """A sign-off setting from the environment, such as SIGNOFF_DIR; it must be set."""
+    value = os.environ.get(name)
+    if not value:
+        raise KitError(f"{name} is not set")
+    return value
+
+
 def header(process="tt", temp=27.0, vdd=1.8, res="nom", cap="nom", seed=None):
     """Model section of one corner, as include lines, with .temp and the vdd parameter.
 
