@@ -19,6 +19,9 @@ OSDI = ROOT / "build" / "model" / "echtra_ota.osdi"
 LOW_HZ  = 10e3
 HIGH_HZ = 1e6
 
+# a path that leads by less than this is read as having no pole, rad
+LEAD_ALLOWED = math.radians(0.5)
+
 # swing of the DC sweeps about each gate's operating point, V
 SWEEP_SPAN = 0.45
 SWEEP_STEP = 0.01
@@ -201,8 +204,9 @@ def ota_terms(folder, pins):
     element = -math.atan2(-high["out_n"].imag, -high["out_n"].real)
     mirror = -math.atan2(high["out_p"].imag, high["out_p"].real) - element
     for label, lag in (("inn path", element), ("mirror", mirror)):
-        if not 0 <= lag < math.pi / 4:
+        if not -LEAD_ALLOWED < lag < math.pi / 4:
             raise ModelError(f"{folder}: the {label} lags by {math.degrees(lag):.2f} deg")
+    element, mirror = max(element, 0.0), max(mirror, 0.0)
     terms["gcas"] = gn
     terms["ccas"] = gn * math.tan(element) / w_high
     terms["gmir"] = gp
