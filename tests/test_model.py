@@ -37,7 +37,8 @@ MIRROR_POLE_HZ  = 20e6
 
 def ideal_terms(folder, text=None):
     blocks = text if text is not None else (CASES / "ideal_ota.spice").read_text()
-    kit.run(ota_model.block_deck(BARE, blocks, "ideal_ota", PINS, BIAS), folder, name="ideal")
+    for name, deck in ota_model.block_decks(BARE, blocks, "ideal_ota", PINS, BIAS).items():
+        kit.run(deck, folder, name=name)
     return ota_model.ota_terms(folder, PINS)
 
 
@@ -88,7 +89,7 @@ def test_ideal_block_is_linear(ideal):
 
 def test_garbled_block_record_fails(ideal, tmp_path):
     folder, _ = ideal
-    for name in ("ota_low.dat", "ota_dcp.dat", "ota_dcn.dat"):
+    for name in ("ota_low.dat", "ota_dcp.dat", "ota_dcn.dat", "ota_gridp.dat", "ota_gridn.dat"):
         shutil.copy(folder / name, tmp_path / name)
     (tmp_path / "ota_high.dat").write_text(" 1.0e+06 3.9e-05 nan 1.0e+06\n")
     with pytest.raises(ota_model.ModelError):
@@ -97,9 +98,9 @@ def test_garbled_block_record_fails(ideal, tmp_path):
 
 def test_missing_block_record_fails(ideal, tmp_path):
     folder, _ = ideal
-    for name in ("ota_low.dat", "ota_high.dat", "ota_dcp.dat"):
+    for name in ("ota_low.dat", "ota_high.dat", "ota_dcp.dat", "ota_dcn.dat", "ota_gridp.dat"):
         shutil.copy(folder / name, tmp_path / name)
-    with pytest.raises(ota_model.ModelError, match="ota_dcn.dat"):
+    with pytest.raises(ota_model.ModelError, match="ota_gridn.dat"):
         ota_model.ota_terms(tmp_path, PINS)
 
 
@@ -252,7 +253,8 @@ def test_bench_with_a_garbled_block_record_prints_no_figure(tmp_path, monkeypatc
     def fake_run(deck, folder, name="run", timeout=1800):
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
-        for record in ("ota_low.dat", "ota_high.dat", "ota_dcp.dat", "ota_dcn.dat"):
+        for record in ("ota_low.dat", "ota_high.dat", "ota_dcp.dat", "ota_dcn.dat",
+                       "ota_gridp.dat", "ota_gridn.dat"):
             (folder / record).write_text(" 1.0e+04 3.9e-05\n")
         return "\n".join(f"op_{node} = 1.0" for node in ota_model.NODES)
 

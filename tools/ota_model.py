@@ -22,13 +22,14 @@ HIGH_HZ = 1e6
 # a path that leads by less than this is read as having no pole, rad
 LEAD_ALLOWED = math.radians(0.5)
 
-# swing of the DC sweeps about each gate's operating point, V
+# swing of each gate's DC sweep about its operating point, V
 SWEEP_SPAN = 0.45
-SWEEP_STEP = 0.01
+SWEEP_STEP = 0.005
 
-# steps of the output's DC level, either side of its operating point, V
-OUT_STEP  = 0.1
-OUT_STEPS = 4
+# grid of gate and output levels about the operating point, for the output's hold on the
+# currents: span and step of each, V
+GRID_GATE = (0.4, 0.05)
+GRID_OUT  = (0.4, 0.1)
 
 # the core's transconductors and the pins of each at the filter's nodes
 OTAS = {
@@ -85,43 +86,51 @@ def block_text(files=("echtra_element.spice", "echtra_ota.spice")):
     return "\n".join(lines) + "\n"
 
 
-def out_sweep(source, vout):
-    span = OUT_STEP * OUT_STEPS
-    return f"{source} {vout - span:.6f} {vout + span + OUT_STEP / 10:.6f} {OUT_STEP:g}"
+def _levels(centre, span, step):
+    """Start, stop and step of a sweep that lands on its ends."""
+    return f"{centre - span:.6f} {centre + span + step / 10:.6f} {step:g}"
 
 
-def block_deck(header, blocks, subckt, pins, bias, vdd="{vdd}"):
-    """One OTA block at its operating point: three AC copies and two DC sweeps.
+def block_decks(header, blocks, subckt, pins, bias, vdd="{vdd}"):
+    """Decks of one OTA block at its operating point, by name.
 
-    Copy a drives inp, b drives inn and c drives out, each with the other pins held at their
-    operating voltages. Copies d and e sweep inp and inn at each of several output levels.
+    The ac deck has three copies: a drives inp, b drives inn and c drives out, each with the
+    other pins held at their operating voltages. The dcp and dcn decks sweep one input, first
+    with the output held, then over a grid of output levels. Each sweep has its block alone,
+    because a sweep that solves the idle copies too needs far more iterations when hot.
     """
     vinp, vinn, vout = pins
-    lines = [header.rstrip(), blocks.rstrip(), "",
-             f"VDD   vdd  0 {vdd}",
-             f"VB    vb   0 {bias['vb']:.6f}",
-             f"VBC   vbc  0 {bias['vbc']:.6f}",
-             f"VCP   vcp  0 {bias['vcp']:.6f}"]
-    for copy in "abcde":
-        drive = {"a": "p", "b": "n", "c": "o"}.get(copy)
+    head = [header.rstrip(), blocks.rstrip(), "",
+            f"VDD   vdd  0 {vdd}",
+            f"VB    vb   0 {bias['vb']:.6f}",
+            f"VBC   vbc  0 {bias['vbc']:.6f}",
+            f"VCP   vcp  0 {bias['vcp']:.6f}"]
+
+    def copy(name, drive=None):
+        lines = []
         for pin, value in (("p", vinp), ("n", vinn), ("o", vout)):
             ac = " ac 1" if pin == drive else ""
-            lines.append(f"V{pin.upper()}{copy.upper()}   {pin}{copy}   0 dc {value:.6f}{ac}")
-        lines.append(f"X{copy.upper()}    p{copy} n{copy} o{copy} vb vbc vcp vdd 0 {subckt}")
-    lines += [
-        ".control",
-        f"ac lin 1 {LOW_HZ:g} {LOW_HZ:g}",
-        "wrdata ota_low.dat i(VOA) i(VOB) i(VOC) i(VPA) i(VNB)",
-        f"ac lin 1 {HIGH_HZ:g} {HIGH_HZ:g}",
-        "wrdata ota_high.dat i(VOA) i(VOB) i(VOC) i(VPA) i(VNB)",
-        f"dc VPD {vinp - SWEEP_SPAN:.6f} {vinp + SWEEP_SPAN:.6f} {SWEEP_STEP:g} {out_sweep('VOD', vout)}",
-        "wrdata ota_dcp.dat v(od) i(VOD)",
-        f"dc VNE {vinn - SWEEP_SPAN:.6f} {vinn + SWEEP_SPAN:.6f} {SWEEP_STEP:g} {out_sweep('VOE', vout)}",
-        "wrdata ota_dcn.dat v(oe) i(VOE)",
-        ".endc",
-        ".end",
-    ]
-    return "\n".join(lines) + "\n"
+            lines.append(f"V{pin.upper()}{name.upper()}   {pin}{name}   0 dc {value:.6f}{ac}")
+        lines.append(f"X{name.upper()}    p{name} n{name} o{name} vb vbc vcp vdd 0 {subckt}")
+        return lines
+
+    def deck(lines, control):
+        return "\n".join(head + lines + [".control"] + control + [".endc", ".end"]) + "\n"
+
+    records = "i(VOA) i(VOB) i(VOC) i(VPA) i(VNB)"
+    ac = deck(copy("a", "p") + copy("b", "n") + copy("c", "o"),
+              [f"ac lin 1 {LOW_HZ:g} {LOW_HZ:g}", f"wrdata ota_low.dat {records}",
+               f"ac lin 1 {HIGH_HZ:g} {HIGH_HZ:g}", f"wrdata ota_high.dat {records}"])
+    decks = {"ac": ac}
+    for side, centre in (("p", vinp), ("n", vinn)):
+        source = f"V{side.upper()}D"
+        decks[f"dc{side}"] = deck(copy("d"), [
+            f"dc {source} {_levels(centre, SWEEP_SPAN, SWEEP_STEP)}",
+            f"wrdata ota_dc{side}.dat i(VOD)",
+            f"dc {source} {_levels(centre, *GRID_GATE)} VOD {_levels(vout, *GRID_OUT)}",
+            f"wrdata ota_grid{side}.dat v(od) i(VOD)",
+        ])
+    return decks
 
 
 def _admittances(path):
@@ -135,54 +144,58 @@ def _admittances(path):
     return float(data["x"][0]), {name: complex(data[name][0]) for name in data if name != "x"}
 
 
-def _sweep(path, centre, out_centre):
-    """Gate offsets, output offsets and currents of one input's DC sweeps."""
+def _record(path, columns):
     try:
-        data = measure.read_wrdata(path, ["out", "i"])
+        return measure.read_wrdata(path, columns)
     except measure.MeasureError as error:
         raise ModelError(str(error)) from error
+
+
+def _grid(path, centre, out_centre):
+    """Gate offsets, output offsets and currents of one input's grid, a row an output level."""
+    data = _record(path, ["out", "i"])
     x = data["x"] - centre
     y = data["out"] - out_centre
-    levels = 2 * OUT_STEPS + 1
-    if x.size % levels:
+    levels = round(2 * GRID_OUT[0] / GRID_OUT[1]) + 1
+    if x.size % levels or x.size // levels < 5:
         raise ModelError(f"{path} holds {x.size} points, not {levels} whole sweeps")
-    count = x.size // levels
-    if count < 4 * ORDER or x[0] > -0.9 * SWEEP_SPAN or x[count - 1] < 0.9 * SWEEP_SPAN:
-        raise ModelError(f"{path} does not span the sweep")
-    shape = (levels, count)
+    shape = (levels, x.size // levels)
     x, y, current = x.reshape(shape), y.reshape(shape), data["i"].reshape(shape)
-    if not np.allclose(y, y[:, :1], atol=1e-6) or abs(y[OUT_STEPS, 0]) > 1e-6:
-        raise ModelError(f"{path}: the output levels are not the sweep's own")
+    if not np.allclose(y, y[:, :1], atol=1e-6) or abs(y[levels // 2, 0]) > 1e-6:
+        raise ModelError(f"{path}: the output levels are not the grid's own")
     return x, y, current
 
 
-def _shape(path, centre, out_centre, sign, go):
+def _shape(folder, side, centre, out_centre, sign, go):
     """One input's polynomial about its operating point, and the output's hold on it.
 
-    The sweep at the output's operating level gives the polynomial. The other levels give the
-    output's own conductance curve and the share by which the output's level scales the input's
-    current, fitted together by least squares.
+    The sweep with the output held gives the polynomial. The grid gives the output's own
+    conductance curve and the share by which the output's level scales the input's current,
+    fitted together by least squares.
     """
-    x, y, current = _sweep(path, centre, out_centre)
-    middle = OUT_STEPS
-    current = sign * (current - np.interp(0.0, x[middle], current[middle]))
-    coefficients = np.polynomial.polynomial.polyfit(x[middle], current[middle], ORDER)
+    sweep = _record(folder / f"ota_dc{side}.dat", ["i"])
+    x = sweep["x"] - centre
+    if x.size < 4 * ORDER or x[0] > -0.9 * SWEEP_SPAN or x[-1] < 0.9 * SWEEP_SPAN:
+        raise ModelError(f"{folder / f'ota_dc{side}.dat'} does not span the sweep")
+    offset = np.interp(0.0, x, sweep["i"])
+    coefficients = np.polynomial.polynomial.polyfit(x, sign * (sweep["i"] - offset), ORDER)
     slope = coefficients[1]
     if not slope > 0:
-        raise ModelError(f"{path}: the current does not rise with the gate")
+        raise ModelError(f"{folder}: the current of in{side} does not rise with its gate")
     shape = [coefficients[k] / slope for k in range(2, ORDER + 1)]
 
-    # current = f(x) (1 + l y) - sign (go y + go2 y^2 + go3 y^3)
+    # current = f(x) (1 + share y) - sign (go y + go2 y^2 + go3 y^3)
+    x, y, current = _grid(folder / f"ota_grid{side}.dat", centre, out_centre)
+    current = sign * (current - offset)
     element = np.polynomial.polynomial.polyval(x, coefficients)
-    rest = (current - element).ravel()
+    rest = (current - element + sign * go * y).ravel()
     basis = np.column_stack([(element * y).ravel(), -sign * y.ravel() ** 2, -sign * y.ravel() ** 3])
-    rest = rest + sign * go * y.ravel()
     (share, go2, go3), *_ = np.linalg.lstsq(basis, rest, rcond=None)
     return slope, shape, share, go2, go3
 
 
 def ota_terms(folder, pins):
-    """Model terms of one OTA from the records that block_deck wrote in folder."""
+    """Model terms of one OTA from the records that its block decks wrote in folder."""
     folder = Path(folder)
     low_hz, low = _admittances(folder / "ota_low.dat")
     high_hz, high = _admittances(folder / "ota_high.dat")
@@ -218,10 +231,9 @@ def ota_terms(folder, pins):
             raise ModelError(f"{folder}: {name} = {value:g} is not a block's figure")
 
     # nonlinear shape of each input, and the output's hold on it, from its sweeps
-    slope_p, shape_p, terms["lamp"], go2, go3 = _shape(folder / "ota_dcp.dat", pins[0], pins[2],
-                                                     1.0, terms["go"])
-    slope_n, shape_n, terms["lamn"], *_ = _shape(folder / "ota_dcn.dat", pins[1], pins[2], -1.0,
-                                               terms["go"])
+    slope_p, shape_p, terms["lamp"], go2, go3 = _shape(folder, "p", pins[0], pins[2], 1.0,
+                                                     terms["go"])
+    slope_n, shape_n, terms["lamn"], *_ = _shape(folder, "n", pins[1], pins[2], -1.0, terms["go"])
     terms["ko2"] = go2 / terms["go"] if terms["go"] > 0 else 0.0
     terms["ko3"] = go3 / terms["go"] if terms["go"] > 0 else 0.0
     for order, (kp, kn) in enumerate(zip(shape_p, shape_n), start=2):
@@ -236,7 +248,8 @@ def ota_block(header, blocks, name, point, folder, vdd="{vdd}"):
     """Run one of the core's OTAs alone at the filter's operating point; its model terms."""
     ota = OTAS[name]
     pins = (point[ota["inp"]], point[ota["inn"]], point[ota["out"]])
-    kit.run(block_deck(header, blocks, ota["subckt"], pins, point, vdd=vdd), folder, name=name)
+    for deck_name, text in block_decks(header, blocks, ota["subckt"], pins, point, vdd=vdd).items():
+        kit.run(text, folder, name=f"{name}_{deck_name}")
     terms = ota_terms(folder, pins)
     terms.update(vinp0=pins[0], vinn0=pins[1], vout0=pins[2])
     return terms
