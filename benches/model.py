@@ -18,8 +18,8 @@ BENCH = ROOT / "benches" / "ac.sp"
 
 def main(argv):
     if len(argv) != 1:
-        print("usage: model.py (run by signoff, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR)",
-              file=sys.stderr)
+        print("usage: model.py (run by signoff, with SIGNOFF_HEADER, SIGNOFF_NETLIST and "
+              "SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
         header = Path(kit.environment("SIGNOFF_HEADER")).read_text()

@@ -167,7 +167,7 @@ Its findings are listed below with the present design's answer.
      - serious
      - Replica doubled and sized for matching, Iref' units of 4/8, dV of 0.254 V with
        Iref' = 2*iref, G1's mirror 40/2, input devices 4/4. The record gives 2.5% and 0.13 dB at
-       tt, and 3 sigma of the gain at ss still leaves the row (doc/failures.rst, 3.3).
+       tt, and 3 sigma of the gain at ss still leaves the row (doc/failures.rst, 4.3).
      - the mismatch record (``make mismatch``, doc/mismatch.rst).
    * - FR4
      - HD3 reached -40 dBc at 427 mVpp at ss, 0.6 dB of amplitude above the specified input.
@@ -179,7 +179,7 @@ Its findings are listed below with the present design's answer.
      - Q was 0.745 at tt and 0.770 at ff.
      - minor
      - C1:C2 of 17:7 plus a 3.3% trim unit on C2, set after extraction. Q moves 5.2% over
-       the corners against the row's 5.6% (doc/failures.rst, 3.1).
+       the corners against the row's 5.6% (doc/failures.rst, 4.1).
      - the own row q (0.69 to 0.73 at every corner).
    * - FR6
      - No run showed that the tran figures had converged.
@@ -218,7 +218,7 @@ below.
        reach.
      - serious
      - Steps of 1.6%, so codes 1 to 30 span 1.585. The record's sigma of 5.1% at ss leaves
-       2.1 sigma of reach below the ss mean (doc/failures.rst, 3.2).
+       2.1 sigma of reach below the ss mean (doc/failures.rst, 4.2).
      - the trim range against the mismatch record (doc/mismatch.rst, section 1).
    * - RP3
      - Core device probes would void every tran row once the core is extracted.
@@ -249,8 +249,13 @@ below.
      - The wire loads are one subcircuit (echtra_wires in ip/echtra.spice) that both the top
        level and the loop bench place.
      - the loop bench after extraction.
-
-RP7 (the mirror pole in the model) belongs to the model and stands with it in signoff/pending.
+   * - RP7
+     - A model without the mirror pole misses about 2.6 degrees of excess phase, about 3% of
+       cutoff.
+     - minor
+     - The model has the mirror's node conductance and capacitance, and also a pole at each
+       element's cascode, which the first model lacked (doc/failures.rst, 3.2).
+     - model_agreement at every corner (0.28%, 0.00% and 0.57% at tt, ss and ff).
 
 5 Review of the revised tuning plan
 ===================================

@@ -163,13 +163,64 @@ a saturated lower device and a saturated cascode. G1's cascodes are now 80/1, ne
 inversion, vcp comes from a diode at five times the mirrors' density, and the mirror's ratio
 moves at most 0.3%. A 13 kOhm res_high_po load on the buffer centres the gain near -0.5 dB.
 
-3 Open items
+3 Failures met in the model work
+================================
+
+Each entry gives what failed, its cause and the fix. The figures come from development runs of
+tools/ota_model.py on the extracted core of the corner and layout work's sign-off run, with the
+tuning block and buffer as schematic, at code 16.
+
+3.1 False operating point of the model filter
+---------------------------------------------
+
+The first model took each element as a fifth-order polynomial fitted over plus or minus 0.45 V.
+The polynomial turned over outside that span, and the model filter found a second operating
+point with vo at 0.24 V, where its 10 kHz gain read -59.6 dB. The element now goes on in a
+straight line beyond the fitted span, with the slope at its end, so the current rises with the
+gate everywhere and the filter has one operating point.
+
+3.2 Model cutoff 2% low
+-----------------------
+
+The first model held only the mirror's pole, read as the inp path's phase beyond the inn
+path's. The inn path itself lags 0.68 degrees at 1 MHz, through the element's cascode nodes, and
+the model left that out on both paths. Its Q read 0.689 against the transistors' 0.708 at tt, and
+its cutoff 1.96% low, at the edge of the 2% row. Each element now passes through a pole at its
+cascode, taken from the inn path's lag, and the mirror adds its own on the inp path. The cutoff
+then agreed within 0.28%, 0.00% and 0.57% at tt, ss and ff.
+
+3.3 Model HD3 4 to 6 dB below the transistors
+---------------------------------------------
+
+With fifth-order elements the model read HD3 of -51.8 dBc at tt against the transistors' -46.0,
+and ninth-order elements gave -50.1. The tuning loop's ripple was ruled out first: with vb, vbc
+and vcp held by ideal sources in a copy of the transistor deck, HD3 moved by 0.05 dB. A DC grid
+of G2 with inn tied to out then showed a product of the output's level and each input's current,
+up to 350 nA at 0.3 V either way, which sweeps with the output held at its operating point
+cannot see. G2's output is its own inn, so the product acts like a second-order term. Each
+input is now also swept over a grid of gate and output levels, plus or minus 0.4 V each, and the
+model scales each input's current by the output's level (lamp and lamn) and bends its output
+conductance (ko2 and ko3). The model's HD3 then reads -46.6, -41.9 and -49.8 dBc at tt, ss and
+ff against the transistors' -46.0, -42.5 and -48.3 dBc (`make records`, doc/records.rst,
+section 2).
+
+3.4 Block sweeps stalled when hot
+---------------------------------
+
+The first records run took about three minutes a trim code at 85 C, against 15 seconds at 27 C.
+The block deck held five copies of the OTA, and its DC sweeps solved the three idle AC copies at
+every point too. Hot, every point of the sweep then fell back to gmin stepping, and a sweep of
+819 points took a minute. Each input's sweeps now run in a deck with one copy of the block, on
+a grid of 153 points, and the terms of both OTAs at ss and 85 C take 14 seconds. The run was
+stopped and made again.
+
+4 Open items
 ============
 
 The items below are met rows with little margin, or targets of the design that are not met.
 None of them is a row of the specification that fails.
 
-3.1 Q and the untrimmed cutoff follow the MIM corner
+4.1 Q and the untrimmed cutoff follow the MIM corner
 ----------------------------------------------------
 
 Q at vo moves 5.2% over the corners after extraction (0.693 at ss, 0.729 at ff), against a window
@@ -189,7 +240,7 @@ The same fixed share at both nodes would remove most of it. A gate capacitor of 
 did so on the schematic (4.3% became 1.6%), but the specification makes the filter's capacitors
 cap_mim_m3_1, so it was not kept.
 
-3.2 Trim range at ss
+4.2 Trim range at ss
 --------------------
 
 The mismatch record (doc/mismatch.rst, schematic) gives a cutoff sigma of 2.5% at tt, 2.0% at
@@ -197,7 +248,7 @@ ff and 5.1% at ss. Codes 1 to 30 reach an untrimmed cutoff from 0.777 to 1.307 M
 3 sigma at ff but only 2.1 sigma below the mean at ss (0.870 MHz). A sixth bit, or the untrimmed
 code moved to 13, would reach 3 sigma at ss.
 
-3.3 Gain sigma
+4.3 Gain sigma
 --------------
 
 The same record gives a 10 kHz gain sigma of 0.127 dB at tt, against the 0.12 dB aim, and 0.204
@@ -205,9 +256,19 @@ dB at ss, where 3 sigma about the mean (-0.57 dB) reaches -1.18 and +0.04 dB. On
 samples reads -1.03 dB. The largest terms are the elements' own mismatch and G1's 40/2 mirror.
 The gain row itself, with ten samples at tt, is met (-0.74 to -0.32 dB, extracted).
 
-3.4 HD3 margin at the hot crossings
+4.4 HD3 margin at the hot crossings
 -----------------------------------
 
 HD3 is -42.5 dBc at ss (extracted), -42.1 dBc at ss, 85 C and the trimmed code, and -42.4 dBc at
 the crossing ff, 85 C and 1.7 V (schematic). Each meets the -40 dBc row, but not the aim of 3 dB
 of margin.
+
+4.5 Trim step above 1.6%
+------------------------
+
+The model records (doc/records.rst, section 4) give a cutoff step of 1.59% to 1.67% a code over
+every corner and temperature, against the aim of at most 1.6%. The divider's step is 1.6% in
+dV, and the cutoff's step is a little larger at most codes. Its cause was not isolated. Half a
+step, the largest quantisation error of the trim, is 0.84% against the 3% of the trimmed row,
+which every corner meets with its searched code (0.998 to 1.003 MHz, extracted).
+

@@ -132,4 +132,4 @@ temperature, in the probe bench (``make probe``).
 
 Over 1.7 to 1.9 V, G1's element moves 0.2% at ss and tt and 0.4% at ff. The mismatch record
 (``make mismatch``, doc/mismatch.rst) gives a cutoff sigma of 2.5% and a 10 kHz gain sigma of
-0.13 dB at tt. doc/failures.rst, section 3, lists what this leaves open at ss.
+0.13 dB at tt. doc/failures.rst, section 4, lists what this leaves open at ss.

@@ -7,6 +7,7 @@ import argparse
 import csv
 import math
 import sys
+import textwrap
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -20,6 +21,7 @@ HD3_AGREEMENT_DB = 3.0
 TARGET_HZ       = 1e6
 TRIM_WINDOW     = (0.97e6, 1.03e6)
 STEP_AIM_PCT    = 1.6
+WIDTH           = 100
 
 FIELDS = ("record", "source", "temp", "code", "mvpp", "tone_hz", "figure", "value", "error")
 
@@ -109,8 +111,9 @@ def amplitude_section(rows):
              "each corner's own supply and temperature.", ""]
     lines += table(header, body)
     if misses:
-        lines += ["HD3 is above -40 dBc at " + ", ".join(misses) + ". The specification's HD3 "
-                  "row applies at 400 mVpp only.", ""]
+        lines += ["HD3 is above -40 dBc at the points below. The specification's HD3 row applies "
+                  "at 400 mVpp only.", ""]
+        lines += [f"- {miss}" for miss in misses] + [""]
     else:
         lines += ["HD3 stays below -40 dBc at every amplitude.", ""]
     return lines
@@ -207,7 +210,8 @@ def code_section(rows):
               "code.", ""]
     lines += table(["Column", "Code 0 (MHz)", "Code 31 (MHz)", "Nearest 1 MHz", "Step (%)",
                     "Monotonic"], summary)
-    lines += (["Misses: " + "; ".join(notes) + ".", ""] if notes else
+    lines += (["The columns miss as listed below.", ""] + [f"- {note}" for note in notes] + [""]
+              if notes else
               ["Every column reaches 1 MHz within 0.97 to 1.03 MHz, rises with every code and "
                f"steps at most {STEP_AIM_PCT:g}%.", ""])
 
@@ -262,7 +266,17 @@ def document(rows, command=COMMAND):
     for section in (amplitude_section, agreement_section, frequency_section, code_section,
                     failure_section):
         lines += section(rows)
-    return "\n".join(lines).rstrip() + "\n"
+
+    # paragraphs and list items wrapped, tables and directives as they are
+    wrapped = []
+    for line in lines:
+        if len(line) <= WIDTH or line.startswith((" ", ".. ")):
+            wrapped.append(line)
+        else:
+            indent = "  " if line.startswith("- ") else ""
+            wrapped += textwrap.wrap(line, WIDTH, subsequent_indent=indent,
+                                     break_on_hyphens=False)
+    return "\n".join(wrapped).rstrip() + "\n"
 
 
 def main(argv):

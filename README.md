@@ -52,12 +52,17 @@ The IP's pins are listed in the next table.
 | iref | input | 10 uA into the pin |
 | trim0 to trim4 | input | 0 or vdd, code 16 untrimmed |
 
+ECHTRA has no digital logic, because the trim code is applied at its pins, so the sign-off's
+logic checks do not apply. doc/datasheet.rst is the datasheet: operating conditions, the trim
+procedure, the electrical characteristics with their mismatch spread, distortion, the model and
+the layout.
+
 ## 2 Results
 
 The next table gives every row of the specification and the project's own rows at the tt, ss
 and ff corners, at code 16 unless the row trims. The extracted figures come from the sign-off
 run `signoff run signoff/echtra.toml` of this commit, which simulates the extracted core with
-the tuning block and buffer as schematic and ends SIGNOFF OPEN. signoff's own table labels these
+the tuning block and buffer as schematic and ends SIGNOFF PASS. signoff's own table labels these
 figures "schematic", because two of the three blocks are not drawn. The schematic figures come
 from `signoff sim signoff/echtra.toml BENCH --schematic` on the same commit. The corners are tt
 at 1.8 V and 27 C, ss at 1.7 V and -40 C with high resistors and capacitors, and ff at 1.9 V
@@ -77,7 +82,7 @@ and 85 C with low ones. Noise rows run at 85 C at each corner.
 | Output noise, 1 kHz to 10 MHz, 85 C (uVrms) | at most 250 | 144.9 / 136.4 / 154.2 | 148.1 / 139.6 / 157.3 | met |
 | Dynamic range, 85 C (dB) | at least 55 | 59.8 / 60.3 / 59.3 | 59.6 / 60.1 / 59.1 | met |
 | Power (mW) | at most 0.8 | 0.598 | 0.598 | met |
-| Model cutoff against transistors (%) | at most 2 | | | open: no model yet |
+| Model cutoff against transistors (%) | at most 2 | 0.28 / 0.00 / 0.57 | 0.00 / 0.00 / 0.03 | met |
 | 200 kHz over 4 MHz from power-up (dB) | at least 20 | 23.6 / 25.7 / 21.3 | 23.4 / 25.5 / 21.1 | met |
 | Start-up of vb to 1% (us) | at most 50 | 0.97 / 1.71 / 1.00 | 0.96 / 1.69 / 0.99 | met |
 | Tuning loop phase margin (deg) | at least 45 | 57.7 / 60.0 / 60.8 | 57.8 / 60.1 / 60.8 | met |
@@ -87,6 +92,12 @@ and 85 C with low ones. Noise rows run at 85 C at each corner.
 | Phase margin at codes 0 and 31 (own row, deg) | at least 45 | 52.7, 62.3 / 54.9, 64.5 / 57.3, 64.3 | 52.8, 62.3 / 55.0, 64.5 / 57.4, 64.4 | met |
 | Start-up at codes 0 and 31 (own row, us) | at most 50 | 0.89, 1.10 / 1.70, 1.75 / 0.90, 1.20 | 0.88, 1.09 / 1.67, 1.73 / 0.88, 1.19 | met |
 | HD3 at the trimmed code, -40 C and 85 C (own row, dBc) | at most -40 | -44.9, -46.0 / -43.6, -42.1 / -45.4, -47.8 | -45.6, -47.1 / -44.4, -43.4 / -45.8, -48.5 | met |
+| Model filter's cutoff at code 16 (own row, MHz) | 0.85 to 1.15 | 0.980 / 0.854 / 1.140 | 0.991 / 0.864 / 1.154 | met (extracted) |
+
+The model rows come from the model bench (benches/model.py). Its figures are the model's, with
+OTA terms from block simulations at the operating point that the real tuning loop sets on the
+extracted core (or on the schematic, in the schematic column), and the transistor cutoff that it
+is compared with.
 
 The drawn core has its own sign-off, `signoff run signoff/echtra_core.toml`, which ends SIGNOFF
 PASS on this commit. Magic and the kit's KLayout deck find no DRC error, netgen matches the
@@ -95,14 +106,16 @@ reads 0.854 to 1.147 MHz over the three corners (extracted). The core is 182.0 b
 
 Longer records run outside CI, each written by its own make target into doc/. They are the
 mismatch record (doc/mismatch.rst, schematic, 60 seeds at tt and 20 at ss and ff), the
-convergence run (doc/convergence.rst, schematic), and the crossings (doc/crossings.rst,
-schematic). doc/failures.rst keeps every design failure and the figures that are met with little
+convergence run (doc/convergence.rst, schematic), the crossings (doc/crossings.rst,
+schematic), and the model records (doc/records.rst, model): HD3 and HD2 against amplitude and
+frequency, and the cutoff at every trim code at each corner and at -40, 27 and 85 C. doc/failures.rst keeps every design failure and the figures that are met with little
 margin.
 
 ## 3 Use
 
 `make sim` runs the whole IP at the typical corner and prints its cutoff, gain at 10 kHz, HD3
-and power. `make test` builds the gm/ID tables and the core's GDS, runs the project's own tests
+and power. `make test` builds the gm/ID tables, the core's GDS and the compiled OTA model
+(build/model/echtra_ota.osdi, from model/echtra_ota.va by OpenVAF), runs the project's own tests
 with pytest, and then `signoff run` on every configuration in signoff/. It fails on SIGNOFF FAIL
 or SIGNOFF ERROR. Both commands first build a Python venv in build/venv from requirements.txt,
 and put it ahead on PATH for everything that they run.
@@ -117,9 +130,11 @@ The targets below run outside CI.
 | `make mismatch` | ac and tran with fixed seeds, writing doc/mismatch.rst | 6 minutes |
 | `make convergence` | each transient bench by method and step, writing doc/convergence.rst | 35 minutes |
 | `make check-divider` | every trim code at tt, ss and ff | 14 minutes |
+| `make records` | the model records, writing doc/records.rst and two of the datasheet's curves | 25 minutes on 2 cores |
+| `make plots` | the datasheet's response curve from the last sign-off run | seconds |
 
 The tools below must be on the machine. `.ci/run` installs make and python3-venv, and the
-Makefile installs the Python packages (numpy, pytest and gdstk) into its venv.
+Makefile installs the Python packages (numpy, pytest, gdstk and matplotlib) into its venv.
 
 | Tool | Use |
 |---|---|
@@ -127,7 +142,8 @@ Makefile installs the Python packages (numpy, pytest and gdstk) into its venv.
 | SKY130 PDK under PDK_ROOT | the combined device models, the layer map and the DRC decks |
 | Magic, netgen and KLayout | DRC, extraction and LVS, run by signoff |
 | signoff | the project's sign-off |
-| Python 3 with numpy, pytest and gdstk | gm/ID tables, measurements, the drawing and tests |
+| OpenVAF | compiles the Verilog-A OTA model for ngspice |
+| Python 3 with numpy, pytest, gdstk and matplotlib | gm/ID tables, measurements, the drawing, the datasheet's curves and tests |
 | make | build and test entry points |
 
 signoff is the project's sign-off. Its last line is its verdict, and only SIGNOFF PASS is signed
@@ -139,9 +155,10 @@ or SIGNOFF ERROR fails CI.
 | Folder | Contents |
 |---|---|
 | ip/ | the circuit, one block a file |
+| model/ | the Verilog-A model of one OTA |
 | layout/ | the core's drawing script |
-| benches/ | ngspice testbenches, their post-processing and the trim search |
+| benches/ | ngspice testbenches, their post-processing, the trim search, the model bench and the model records |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
-| tools/ | gm/ID tables, model headers, measurements, the divider generator, the records and the layout plot |
+| tools/ | gm/ID tables, model headers, measurements, the divider generator, the OTA model's terms, the records and the plots |
 | tests/ | pytest tests, with their own inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design review, tuning, design failures, crossings, mismatch and convergence records |
+| doc/ | the datasheet and its curves, design review, tuning, design failures, and the crossings, mismatch, convergence and model records |
