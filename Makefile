@@ -99,8 +99,8 @@ probe: all
 	    $(SIGNOFF) sim signoff/echtra.toml margin --schematic --corner $$corner || exit 1; \
 	done
 
-# model records at tt, ss and ff, about 40 minutes; writes doc/records.rst and two of its curves,
-# failed points included
+# model records at tt, ss and ff, about 25 minutes on 2 cores; writes doc/records.rst and two of
+# its curves, failed points included
 records: all
 	@$(SIGNOFF) sim signoff/echtra.toml records; status=$$?; \
 	    $(PYTHON) tools/model_records.py && \
