@@ -64,7 +64,9 @@ and ff corners, at code 16 unless the row trims. The extracted figures come from
 run `signoff run signoff/echtra.toml` of this commit, which simulates the extracted core with
 the tuning block and buffer as schematic and ends SIGNOFF PASS. signoff's own table labels these
 figures "schematic", because two of the three blocks are not drawn. The schematic figures come
-from `signoff sim signoff/echtra.toml BENCH --schematic` on the same commit. The corners are tt
+from `signoff sim signoff/echtra.toml BENCH --schematic`. The model rows' schematic figures were
+run on this commit, and the others on the commit before the model was added, whose circuits and
+bench decks this commit leaves as they were. The corners are tt
 at 1.8 V and 27 C, ss at 1.7 V and -40 C with high resistors and capacitors, and ff at 1.9 V
 and 85 C with low ones. Noise rows run at 85 C at each corner.
 
@@ -108,8 +110,8 @@ Longer records run outside CI, each written by its own make target into doc/. Th
 mismatch record (doc/mismatch.rst, schematic, 60 seeds at tt and 20 at ss and ff), the
 convergence run (doc/convergence.rst, schematic), the crossings (doc/crossings.rst,
 schematic), and the model records (doc/records.rst, model): HD3 and HD2 against amplitude and
-frequency, and the cutoff at every trim code at each corner and at -40, 27 and 85 C. doc/failures.rst keeps every design failure and the figures that are met with little
-margin.
+frequency, and the cutoff at every trim code at each corner and at -40, 27 and 85 C.
+doc/failures.rst keeps every design failure and the figures that are met with little margin.
 
 ## 3 Use
 
@@ -130,7 +132,7 @@ The targets below run outside CI.
 | `make mismatch` | ac and tran with fixed seeds, writing doc/mismatch.rst | 6 minutes |
 | `make convergence` | each transient bench by method and step, writing doc/convergence.rst | 35 minutes |
 | `make check-divider` | every trim code at tt, ss and ff | 14 minutes |
-| `make records` | the model records, writing doc/records.rst and two of the datasheet's curves | 25 minutes on 2 cores |
+| `make records` | the model records, writing doc/records.rst and two of the datasheet's curves | 25 minutes, measured on 2 cores |
 | `make plots` | the datasheet's response curve from the last sign-off run | seconds |
 
 The tools below must be on the machine. `.ci/run` installs make and python3-venv, and the
