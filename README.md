@@ -66,9 +66,9 @@ the tuning block and buffer as schematic and ends SIGNOFF PASS. signoff's own ta
 figures "schematic", because two of the three blocks are not drawn. The schematic figures come
 from `signoff sim signoff/echtra.toml BENCH --schematic`. The model rows' schematic figures were
 run on this commit, and the others on the commit before the model was added, whose circuits and
-bench decks this commit leaves as they were. The corners are tt
-at 1.8 V and 27 C, ss at 1.7 V and -40 C with high resistors and capacitors, and ff at 1.9 V
-and 85 C with low ones. Noise rows run at 85 C at each corner.
+bench decks this commit leaves as they were. The corners are tt at 1.8 V and 27 C, ss at 1.7 V
+and -40 C with high resistors and capacitors, and ff at 1.9 V and 85 C with low ones. Noise rows
+run at 85 C at each corner.
 
 | Row | Limit | Extracted tt / ss / ff | Schematic tt / ss / ff | Status |
 |---|---|---|---|---|
