@@ -22,11 +22,7 @@ def main(argv):
               "SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
-        header = Path(kit.environment("SIGNOFF_HEADER")).read_text()
-        netlist = kit.environment("SIGNOFF_NETLIST")
-        folder = Path(kit.environment("SIGNOFF_DIR"))
-        if not Path(netlist).is_file():
-            raise ota_model.ModelError(f"no netlist {netlist}")
+        header, netlist, folder = kit.command_inputs()
 
         # model terms from the OTA blocks at the loop's own operating point
         point, terms, core = ota_model.filter_terms(header, netlist, folder / "blocks", CODE)

@@ -126,13 +126,9 @@ def main(argv):
               "SIGNOFF_DIR)", file=sys.stderr)
         return 2
     try:
-        header = Path(kit.environment("SIGNOFF_HEADER")).read_text()
-        netlist = kit.environment("SIGNOFF_NETLIST")
-        folder = Path(kit.environment("SIGNOFF_DIR"))
+        header, netlist, folder = kit.command_inputs()
         corner = kit.environment("SIGNOFF_CORNER")
         temp = float(kit.environment("SIGNOFF_TEMP"))
-        if not Path(netlist).is_file():
-            raise RecordError(f"no netlist {netlist}")
         record = Record(folder / "records.csv", temp)
 
         # model terms at code 16 at the corner's own temperature

@@ -37,9 +37,7 @@ def main(argv):
         return 2
     bench = argv[1]
     try:
-        header = Path(kit.environment("SIGNOFF_HEADER")).read_text()
-        netlist = kit.environment("SIGNOFF_NETLIST")
-        folder = Path(kit.environment("SIGNOFF_DIR"))
+        header, netlist, folder = kit.command_inputs()
         temp = float(kit.environment("SIGNOFF_TEMP"))
         vdd = float(kit.environment("SIGNOFF_VDD"))
 

@@ -44,6 +44,18 @@ def environment(name):
     return value
 
 
+def command_inputs():
+    """Header text, netlist path and run folder that signoff gives a command bench."""
+    header_path = Path(environment("SIGNOFF_HEADER"))
+    netlist = environment("SIGNOFF_NETLIST")
+    folder = Path(environment("SIGNOFF_DIR"))
+    if not header_path.is_file():
+        raise KitError(f"no header {header_path}")
+    if not Path(netlist).is_file():
+        raise KitError(f"no netlist {netlist}")
+    return header_path.read_text(), netlist, folder
+
+
 def header(process="tt", temp=27.0, vdd=1.8, res="nom", cap="nom", seed=None):
     """Model section of one corner, as include lines, with .temp and the vdd parameter.
 
