@@ -114,7 +114,7 @@ The cutoff rises with the code, from 0.757 MHz at code 0 to 1.245 MHz at code 31
 4. Check that the measured cutoffs rise with the code, and hold the code at the trim pins.
 
 The search fails when it ends on code 0 or 31, since the target then lies outside the trim range.
-The trim bench (benches/trim.py) follows the same procedure.
+The trim bench (benches/trim.py) makes the same search, with each cutoff from the ac bench.
 
 5 Electrical characteristics
 ============================
@@ -325,9 +325,10 @@ The next table gives HD2 and HD3 from the tran bench at 400 mVpp and 200 kHz, co
      - extracted
      - R1
 
-HD2 comes mostly from the elements' second-order term, which the difference of the two inputs of
-each OTA cancels only where vo follows vin. It falls at low frequency and rises toward the
-cutoff. HD3 and HD2 against amplitude and against frequency come from the model (R4) and are
+The difference of each OTA's two inputs cancels the elements' second-order term only where vo
+follows vin, so HD2 falls at low frequency and rises toward the cutoff. The model, whose elements
+carry their own second-order terms, gives HD2 within 0.2 dB of the transistors' at 400 mVpp
+(R4). HD3 and HD2 against amplitude and against frequency come from the model (R4) and are
 given in doc/records.rst. HD3 reaches -40 dBc between 500 and 600 mVpp at tt, and between 400
 and 500 mVpp at ss.
 
