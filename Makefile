@@ -91,11 +91,12 @@ mismatch: all
 convergence: all
 	$(PYTHON) tools/convergence.py
 
-# replica, Iref' and element G at each corner and supply, and the triode margin, from the schematic
+# replica g and Iref' (probe), the OTAs' G from their block runs at the loop's bias (model), each at
+# every corner and supply on the extracted core, and the triode margin from the schematic
 probe: all
 	@for corner in tt ss ff; do \
-	    $(SIGNOFF) sim signoff/echtra.toml probe --schematic --corner $$corner --at vdd=1.7,1.8,1.9 \
-	        || exit 1; \
+	    $(SIGNOFF) sim signoff/echtra.toml probe --corner $$corner --at vdd=1.7,1.8,1.9 || exit 1; \
+	    $(SIGNOFF) sim signoff/echtra.toml model --corner $$corner --at vdd=1.7,1.8,1.9 || exit 1; \
 	    $(SIGNOFF) sim signoff/echtra.toml margin --schematic --corner $$corner || exit 1; \
 	done
 

@@ -96,7 +96,7 @@ crossing's own temperature.
      - 144.6
 
 The function, start-up and loop results are listed in the next table, with G1's element G from
-the probe bench.
+the probe bench as it stood at this run, when it also probed the core's devices.
 
 .. list-table::
    :header-rows: 1

@@ -153,8 +153,8 @@ Its findings are listed below with the present design's answer.
      - Double-cascoded element, replica built from the filter's element, cascoded Iref' mirror
        at matched drain voltages, X held at the replica mirror's diode node
        (doc/tuning.rst).
-     - cutoff_untrimmed at every corner (README, section 2); the probe bench (``make probe``)
-       prints replica g, Iref' and both elements' G at each corner and supply.
+     - cutoff_untrimmed at every corner (README, section 2); ``make probe`` prints replica g,
+       Iref' and each OTA's G at each corner and supply.
    * - FR2
      - The trimmed cutoff moved 2.6% per 0.1 V of supply.
      - serious
@@ -223,8 +223,10 @@ below.
    * - RP3
      - Core device probes would void every tran row once the core is extracted.
      - serious
-     - Every device probe moved to the probe bench, which no row reads and which runs with
-       --schematic. The tran bench keeps node probes and one probe device of its own.
+     - Every device probe moved to the probe bench, which no row reads and which ran with
+       --schematic. The tran bench keeps node probes and one probe device of its own. The probe
+       bench now reads the tuning block alone, and each OTA's G comes from the model bench's
+       block runs, so both work on the extracted core.
      - the sign-off run of signoff/echtra.toml on the extracted core.
    * - RP4
      - Two gear runs agree whether or not trapezoidal ringing is numerical.

@@ -100,7 +100,9 @@ that the trim must cover.
 =========
 
 The figures below are from the schematic at code 16, each corner at its own supply and
-temperature, in the probe bench (``make probe``).
+temperature, from the probe bench as it stood then, when it also probed the core's devices.
+``make probe`` now takes each OTA's G from the model bench's block runs instead, which work on
+the extracted core.
 
 .. list-table::
    :header-rows: 1

@@ -127,7 +127,7 @@ The targets below run outside CI.
 | Target | Runs | Time on 8 cores |
 |---|---|---|
 | `make layout` | layout/echtra_core.py, writing build/gds/echtra_core.gds | seconds |
-| `make probe` | replica g, Iref', element G and triode margin at each corner and supply (schematic) | 1 minute |
+| `make probe` | replica g, Iref' and the OTAs' G at each corner and supply (extracted core), and the triode margin (schematic) | 3 minutes |
 | `make crossings` | every bench at the corner crossings (doc/crossings.rst) | 2 minutes |
 | `make mismatch` | ac and tran with fixed seeds, writing doc/mismatch.rst | 6 minutes |
 | `make convergence` | each transient bench by method and step, writing doc/convergence.rst | 35 minutes |
