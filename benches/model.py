@@ -13,7 +13,6 @@ import measure    # noqa: E402
 import ota_model  # noqa: E402
 
 CODE = 16
-BENCH = ROOT / "benches" / "ac.sp"
 
 
 def main(argv):
@@ -24,14 +23,10 @@ def main(argv):
     try:
         header, netlist, folder = kit.command_inputs()
 
-        # model terms from the OTA blocks at the loop's own operating point
-        point, terms, core = ota_model.filter_terms(header, netlist, folder / "blocks", CODE)
-
-        # the model filter and the transistor filter through one bench and one measurement
-        model = kit.run_bench(ota_model.model_deck(BENCH, header, netlist, core, CODE),
-                              folder / "model", post="ac")
-        transistor = kit.run_bench(kit.bench_deck(BENCH, header, netlist, CODE),
-                                   folder / "transistor", post="ac")
+        # the model filter, its OTA terms from the blocks at the loop's own operating point,
+        # and the transistor filter, through one bench and one measurement
+        point, terms, model = ota_model.model_ac(header, netlist, folder, CODE)
+        transistor = ota_model.transistor_ac(header, netlist, folder / "transistor", CODE)
         fc_model, fc_transistor = model["fc_hz"], transistor["fc_hz"]
         if not (fc_model > 0 and fc_transistor > 0):
             raise ota_model.ModelError("a cutoff is not positive")

@@ -13,6 +13,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 import kit        # noqa: E402
 import measure    # noqa: E402
 import ota_model  # noqa: E402
+from model_records import FIELDS  # noqa: E402
 
 # distortion against amplitude, at every corner
 AMPLITUDES_MVPP = (100, 200, 300, 400, 500, 600, 700, 800)
@@ -35,7 +36,6 @@ CHECK_CODES  = (0, 16, 31)
 SETTLE  = 15e-6
 PERIODS = 2
 
-FIELDS = ("record", "source", "temp", "code", "mvpp", "tone_hz", "figure", "value", "error")
 
 
 class RecordError(Exception):
@@ -71,17 +71,6 @@ def transistor_tone(header, netlist, mvpp, tone_hz, folder):
     return harmonics(folder, tone_hz)
 
 
-def model_cutoff(header, netlist, code, folder):
-    _, _, core = ota_model.filter_terms(header, netlist, folder / "blocks", code)
-    deck = ota_model.model_deck(ROOT / "benches" / "ac.sp", header, netlist, core, code)
-    return kit.run_bench(deck, folder / "model", post="ac")["fc_hz"]
-
-
-def transistor_cutoff(header, netlist, code, folder):
-    deck = kit.bench_deck(ROOT / "benches" / "ac.sp", header, netlist, code)
-    return kit.run_bench(deck, folder, post="ac")["fc_hz"]
-
-
 # --------------------------------------------------------------------------------------------------
 # Record
 # --------------------------------------------------------------------------------------------------
@@ -100,15 +89,17 @@ class Record:
                      code=code, mvpp=mvpp, tone_hz=tone_hz)
         try:
             figures = run()
-        except (ota_model.ModelError, kit.KitError, measure.MeasureError, KeyError,
+            for name, value in figures.items():
+                if not math.isfinite(value):
+                    raise RecordError(f"{name} is not finite")
+        except (RecordError, ota_model.ModelError, kit.KitError, measure.MeasureError, KeyError,
                 OSError) as error:
             self.failed += 1
             self.rows.append(dict(place, figure="", value="", error=str(error)))
             print(f"{record} {source} {place}: failed: {error}", file=sys.stderr)
+            self.write()
             return {}
         for name, value in figures.items():
-            if not math.isfinite(value):
-                raise RecordError(f"{record} {source}: {name} is not finite")
             self.rows.append(dict(place, figure=name, value=f"{value:.6g}", error=""))
         self.write()
         return figures
@@ -159,12 +150,13 @@ def main(argv):
             for code in CODES:
                 where = folder / "codes" / f"temp_{point_temp}" / f"code_{code:02d}"
                 record.point("codes", "model",
-                             lambda: {"fc_hz": model_cutoff(here, netlist, code, where)},
+                             lambda: {"fc_hz": ota_model.model_ac(here, netlist, where,
+                                                                  code)[2]["fc_hz"]},
                              temp=point_temp, code=code)
                 if code in CHECK_CODES:
                     record.point("codes", "transistor",
-                                 lambda: {"fc_hz": transistor_cutoff(here, netlist, code,
-                                                                     where / "transistor")},
+                                 lambda: {"fc_hz": ota_model.transistor_ac(
+                                     here, netlist, where / "transistor", code)["fc_hz"]},
                                  temp=point_temp, code=code)
         record.write()
     except (RecordError, ota_model.ModelError, kit.KitError, ValueError, OSError) as error:

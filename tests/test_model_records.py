@@ -2,6 +2,7 @@
 # test_model_records.py  Model records document, its curves and the records bench
 # ==================================================================================================
 
+import importlib.util
 import os
 import shutil
 import subprocess
@@ -109,3 +110,14 @@ def test_records_bench_without_its_environment_fails():
     done = run("benches/records.py")
     assert done.returncode == 1 and "SIGNOFF_HEADER" in done.stderr
     assert "record_points" not in done.stdout
+
+
+def test_records_bench_keeps_a_point_without_a_finite_figure_as_failed(tmp_path):
+    spec = importlib.util.spec_from_file_location("records_bench", ROOT / "benches" / "records.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    record = bench.Record(tmp_path / "records.csv", 27.0)
+    assert record.point("amplitude", "model", lambda: {"hd3_dbc": float("-inf")}) == {}
+    assert record.failed == 1
+    text = (tmp_path / "records.csv").read_text()
+    assert "hd3_dbc is not finite" in text

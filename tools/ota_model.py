@@ -91,7 +91,7 @@ def _levels(centre, span, step):
     return f"{centre - span:.6f} {centre + span + step / 10:.6f} {step:g}"
 
 
-def block_decks(header, blocks, subckt, pins, bias, vdd="{vdd}"):
+def block_decks(header, blocks, subckt, pins, bias):
     """Decks of one OTA block at its operating point, by name.
 
     The ac deck has three copies: a drives inp, b drives inn and c drives out, each with the
@@ -101,7 +101,7 @@ def block_decks(header, blocks, subckt, pins, bias, vdd="{vdd}"):
     """
     vinp, vinn, vout = pins
     head = [header.rstrip(), blocks.rstrip(), "",
-            f"VDD   vdd  0 {vdd}",
+            "VDD   vdd  0 {vdd}",
             f"VB    vb   0 {bias['vb']:.6f}",
             f"VBC   vbc  0 {bias['vbc']:.6f}",
             f"VCP   vcp  0 {bias['vcp']:.6f}"]
@@ -133,22 +133,18 @@ def block_decks(header, blocks, subckt, pins, bias, vdd="{vdd}"):
     return decks
 
 
-def _admittances(path):
+def _record(path, columns, complex_data=False):
     try:
-        data = measure.read_wrdata(path, ["out_p", "out_n", "out_o", "in_p", "in_n"],
-                                   complex_data=True)
+        return measure.read_wrdata(path, columns, complex_data=complex_data)
     except measure.MeasureError as error:
         raise ModelError(str(error)) from error
+
+
+def _admittances(path):
+    data = _record(path, ["out_p", "out_n", "out_o", "in_p", "in_n"], complex_data=True)
     if data["x"].size != 1:
         raise ModelError(f"{path} holds {data['x'].size} frequencies, expected one")
     return float(data["x"][0]), {name: complex(data[name][0]) for name in data if name != "x"}
-
-
-def _record(path, columns):
-    try:
-        return measure.read_wrdata(path, columns)
-    except measure.MeasureError as error:
-        raise ModelError(str(error)) from error
 
 
 def _grid(path, centre, out_centre):
@@ -244,11 +240,11 @@ def ota_terms(folder, pins):
     return terms
 
 
-def ota_block(header, blocks, name, point, folder, vdd="{vdd}"):
+def ota_block(header, blocks, name, point, folder):
     """Run one of the core's OTAs alone at the filter's operating point; its model terms."""
     ota = OTAS[name]
     pins = (point[ota["inp"]], point[ota["inn"]], point[ota["out"]])
-    for deck_name, text in block_decks(header, blocks, ota["subckt"], pins, point, vdd=vdd).items():
+    for deck_name, text in block_decks(header, blocks, ota["subckt"], pins, point).items():
         kit.run(text, folder, name=f"{name}_{deck_name}")
     terms = ota_terms(folder, pins)
     terms.update(vinp0=pins[0], vinn0=pins[1], vout0=pins[2])
@@ -355,11 +351,33 @@ def model_deck(bench_path, header, netlist, core, code=16, osdi=OSDI):
     return swap_core(kit.bench_deck(bench_path, header, netlist, code), core, osdi)
 
 
-def filter_terms(header, netlist, folder, code=16, vdd="{vdd}"):
+def filter_terms(header, netlist, folder, code=16):
     """Operating point and both OTAs' terms at a code; the model core's text."""
     folder = Path(folder)
     point = operating_point(header, netlist, folder / "op", code)
     blocks = block_text()
-    terms = {name: ota_block(header, blocks, name, point, folder / name, vdd=vdd) for name in OTAS}
+    terms = {name: ota_block(header, blocks, name, point, folder / name) for name in OTAS}
     capacitors = core_capacitors(Path(netlist).read_text())
     return point, terms, model_core(terms, capacitors)
+
+
+# --------------------------------------------------------------------------------------------------
+# Cutoff of the model filter and of the transistor filter
+# --------------------------------------------------------------------------------------------------
+
+AC_BENCH = ROOT / "benches" / "ac.sp"
+
+
+def model_ac(header, netlist, folder, code=16):
+    """Operating point, OTA terms and ac figures of the model filter at a code."""
+    folder = Path(folder)
+    point, terms, core = filter_terms(header, netlist, folder / "blocks", code)
+    figures = kit.run_bench(model_deck(AC_BENCH, header, netlist, core, code), folder / "model",
+                            post="ac")
+    return point, terms, figures
+
+
+def transistor_ac(header, netlist, folder, code=16):
+    """ac figures of the transistor filter at a code, from the same bench."""
+    return kit.run_bench(kit.bench_deck(AC_BENCH, header, netlist, code), folder, post="ac")
+

@@ -18,7 +18,7 @@ import measure  # noqa: E402
 import model_records as records  # noqa: E402
 
 SIGNOFF_AC = ROOT / "build" / "signoff" / "echtra" / "spec" / "ac"
-CORNERS = ("tt", "ss", "ff")
+CORNERS = records.CORNERS
 COLOURS = {"tt": "tab:blue", "ss": "tab:red", "ff": "tab:green"}
 SIZE = (6.0, 3.8)
 DPI = 100
