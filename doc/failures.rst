@@ -214,6 +214,16 @@ every point too. Hot, every point of the sweep then fell back to gmin stepping, 
 a grid of 153 points, and the terms of both OTAs at ss and 85 C take 14 seconds. The run was
 stopped and made again.
 
+3.5 Probe bench on the extracted core
+-------------------------------------
+
+The probe bench summed the core's device currents and read its inner nodes by their schematic
+names. Once the core had its layout key, the extracted netlist renumbered those devices, so the
+bench ran only with --schematic. It now probes the tuning block alone, which stays schematic,
+and ``make probe`` takes each OTA's G from the model bench's block runs at the loop's own bias,
+which work on the extracted core. The margin bench still reads the core's inner nodes and runs
+with --schematic.
+
 4 Open items
 ============
 
