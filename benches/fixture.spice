@@ -5,4 +5,4 @@
 .include ../ip/echtra.spice
 .include pins.spice
 
-XDUT  vin vout vref iref trim0 trim1 trim2 trim3 trim4 vdd 0 echtra
+XDUT  vin vout vcmo vref iref pd trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 echtra

@@ -17,6 +17,8 @@ VT1   t1s   0 pwl(0 0 1u {vdd*bit1})
 VT2   t2s   0 pwl(0 0 1u {vdd*bit2})
 VT3   t3s   0 pwl(0 0 1u {vdd*bit3})
 VT4   t4s   0 pwl(0 0 1u {vdd*bit4})
+VT5   t5s   0 pwl(0 0 1u {vdd*bit5})
+VPD   pds   0 0
 
 * --------------------------------------------------------------------------------------------------
 * Two tones of 200 mVpp

@@ -1,6 +1,6 @@
 * ECHTRA margin: triode margin of the input devices
 * ==================================================================================================
-* margin.sp  Triode margin over a 200 kHz sine of 400 mVpp
+* margin.sp  Triode margin and follower current over a 400 mVpp sine
 * ==================================================================================================
 * Inner nodes of the core are named as in its schematic, so this bench runs with --schematic and
 * no row reads it.
@@ -14,11 +14,11 @@ VIN   src   0 dc 1.0 sin(1.0 0.2 200k)
 * --------------------------------------------------------------------------------------------------
 * a copy of the input device outside the IP, at the trough's gate voltage and 50 mV drain
 VPG   pg    0 0.8
-VPD   pd    0 0.05
-XPRB  pd pg 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+VPRD  prd   0 0.05
+XPRB  prd pg 0 0 sky130_fd_pr__nfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
 .control
-save v(vin) v(xdut.v1) v(xdut.vo)
+save v(vin) v(xdut.v1) v(xdut.vo) @m.xdut.xbuf.xmf.msky130_fd_pr__nfet_01v8_lvt[id]
 + v(xdut.xcore.xg1.xep.s) v(xdut.xcore.xg1.xen.s) v(xdut.xcore.xg2.xep.s) v(xdut.xcore.xg2.xen.s)
 
 op
@@ -38,5 +38,12 @@ meas tran margin_g1n_v min m_g1n from=15u to=25u
 meas tran margin_g2p_v min m_g2p from=15u to=25u
 meas tran margin_g2n_v min m_g2n from=15u to=25u
 meas tran vds1_g1p_v max v(xdut.xcore.xg1.xep.s) from=15u to=25u
+
+* the follower's current over the signal
+let follower = @m.xdut.xbuf.xmf.msky130_fd_pr__nfet_01v8_lvt[id]
+meas tran follower_max_a max follower from=15u to=25u
+meas tran follower_min_a min follower from=15u to=25u
+let follower_swing_pct = 100*(follower_max_a - follower_min_a)/(follower_max_a + follower_min_a)
+print follower_swing_pct
 .endc
 .end

@@ -12,7 +12,7 @@ import kit        # noqa: E402
 import measure    # noqa: E402
 import ota_model  # noqa: E402
 
-CODE = 16
+CODE = kit.MID_CODE
 
 
 def main(argv):

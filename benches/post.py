@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+import kit  # noqa: E402
 import measure  # noqa: E402
 import numpy as np  # noqa: E402
 
@@ -19,6 +20,8 @@ BLOCKER_HZ     = 4e6
 RAMP_END       = 1e-6
 LATE_END       = 21e-6
 SETTLE_BAND    = 0.01
+PD_WINDOW      = (100e-6, 119e-6)
+PD_FALL        = 120e-6
 
 
 def folder():
@@ -61,9 +64,11 @@ def core(where):
 
 
 def tran(where):
-    data = measure.read_wrdata(where / "tran.dat", ["vout"])
-    show("hd3_dbc", measure.harmonic_dbc(data["x"], data["vout"], TONE_HZ, harmonic=3, periods=2))
-    show("hd2_dbc", measure.harmonic_dbc(data["x"], data["vout"], TONE_HZ, harmonic=2, periods=2))
+    data = measure.read_wrdata(where / "tran.dat", ["vout", "vo"])
+    for node, suffix in (("vout", ""), ("vo", "_vo")):
+        for harmonic in (3, 2):
+            show(f"hd{harmonic}{suffix}_dbc", measure.harmonic_dbc(data["x"], data[node], TONE_HZ,
+                                                                  harmonic=harmonic, periods=2))
 
 
 def settling(data, start):
@@ -85,6 +90,26 @@ def function(where):
 
 def late(where):
     settling(measure.read_wrdata(where / "late.dat", ["vb", "vds1"]), LATE_END)
+
+
+def refs(where):
+    """Supply current of each reference case over the normal current, from the deck's figures."""
+    found = kit.figures((where / "run.log").read_text())
+    normal = found.get("i_normal_ua")
+    if normal is None or not normal > 0:
+        raise measure.MeasureError("run.log holds no positive i_normal_ua")
+    for case in ("vref_missing", "iref_missing", "vref_late"):
+        value = found.get(f"i_{case}_ua")
+        if value is None:
+            raise measure.MeasureError(f"run.log holds no i_{case}_ua")
+        show(f"{case}_ratio", value / normal)
+
+
+def pd(where):
+    data = measure.read_wrdata(where / "pd.dat", ["supply", "vb", "vo"])
+    show("i_pd_ua", 1e6 * measure.window_mean(data["x"], data["supply"], *PD_WINDOW), 4)
+    show("wake_vb_us", 1e6 * measure.settle_time(data["x"], data["vb"], PD_FALL, SETTLE_BAND))
+    show("wake_vo_us", 1e6 * measure.settle_time(data["x"], data["vo"], PD_FALL, SETTLE_BAND))
 
 
 def noise(where):
@@ -112,7 +137,7 @@ def noise(where):
 
 
 BENCHES = {"ac": ac, "core": core, "tran": tran, "function": function, "late": late,
-           "noise": noise}
+           "noise": noise, "refs": refs, "pd": pd}
 
 
 def main(argv):

@@ -20,7 +20,7 @@ let dv_mv = 1e3*(v(xdut.xtune.vp) - v(xdut.xtune.vn))
 let g_replica_us = 1e9*(ip - in)/(2*dv_mv)
 
 * Iref' into X
-let iref_x_ua = 1e6*(@m.xdut.xtune.xmd1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmd2.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmd3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmd4.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmd5.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmd6.msky130_fd_pr__nfet_01v8[id])
+let iref_x_ua = 1e6*(@m.xdut.xtune.xmda.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmdb.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmdc.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmdd.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmde.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmdf.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmdg.msky130_fd_pr__nfet_01v8[id])
 
 * bias nodes
 let vb_v = v(xdut.vb)

@@ -29,8 +29,8 @@ CHECK_MVPP = 400
 
 # cutoff against the trim code; the transistors at the checked codes
 TEMPERATURES = (-40, 27, 85)
-CODES        = range(32)
-CHECK_CODES  = (0, 16, 31)
+CODES        = range(kit.CODES)
+CHECK_CODES  = (0, kit.MID_CODE, kit.CODES - 1)
 
 # the filter settles from its operating point, then two whole periods are read
 SETTLE  = 15e-6
@@ -46,7 +46,7 @@ class RecordError(Exception):
 # Runs
 # --------------------------------------------------------------------------------------------------
 
-def tone_deck(header, netlist, mvpp, tone_hz, code=16):
+def tone_deck(header, netlist, mvpp, tone_hz, code=kit.MID_CODE):
     stop = SETTLE + PERIODS / tone_hz
     source = f"VIN   src   0 dc 1.0 sin(1.0 {mvpp / 2000:g} {tone_hz:g})"
     control = ["save v(vout)", f"tran 2n {stop:.6g} 0 5n", "wrdata tone.dat v(vout)"]
@@ -84,7 +84,7 @@ class Record:
         self.rows = []
         self.failed = 0
 
-    def point(self, record, source, run, temp=None, code=16, mvpp="", tone_hz=""):
+    def point(self, record, source, run, temp=None, code=kit.MID_CODE, mvpp="", tone_hz=""):
         place = dict(record=record, source=source, temp=self.temp if temp is None else temp,
                      code=code, mvpp=mvpp, tone_hz=tone_hz)
         try:
@@ -122,8 +122,8 @@ def main(argv):
         temp = float(kit.environment("SIGNOFF_TEMP"))
         record = Record(folder / "records.csv", temp)
 
-        # model terms at code 16 at the corner's own temperature
-        _, _, core = ota_model.filter_terms(header, netlist, folder / "terms", 16)
+        # model terms at the untrimmed code at the corner's own temperature
+        _, _, core = ota_model.filter_terms(header, netlist, folder / "terms", kit.MID_CODE)
 
         # distortion against amplitude, and the transistors' figure at one amplitude
         for mvpp in AMPLITUDES_MVPP:

@@ -7,26 +7,33 @@
 .include echtra_buf.spice
 
 * --------------------------------------------------------------------------------------------------
-* Wire loads
+* Wire and junction loads
 * --------------------------------------------------------------------------------------------------
 * 0.1 fF per um of planned route between blocks; benches/loop.sp places the same set. The core's
 * own wiring of v1 and vo comes from its extraction.
-.subckt echtra_wires vin vo vb vbc vcp iref vout vss
+.subckt echtra_wires vin vo vb vbc vcp vbl vout vcmo vdd vss
 CWVIN  vin  vss 10f   $ 100 um, pin to G1
 CWVO   vo   vss 10f   $ 100 um, core to buffer
 CWVB   vb   vss 20f   $ 200 um, tuning to core
 CWVBC  vbc  vss 20f   $ 200 um, tuning to core
 CWVCP  vcp  vss 20f   $ 200 um, tuning to core
-CWIREF iref vss 30f   $ 300 um, tuning bias to buffer
+CWVBL  vbl  vss 30f   $ 300 um, tuning bias to buffer
 CWVOUT vout vss 10f   $ 100 um, buffer to pin
+CWVCMO vcmo vss 10f   $ 100 um, tuning to pin
+
+* The follower's p-well sits at vout inside a deep n-well at vdd. Their junction, 14 um x 14 um
+* at 1.3 V of reverse bias, is 52 to 77 fF over the corners. It stands here as its capacitance,
+* because a leaf schematic holds kit devices only and the kit's pw2dn diode steps the output by
+* 15 mV each half cycle in ngspice at time steps below 1 ns.
+CPWDN  vout vdd 66f
 .ends echtra_wires
 
 * --------------------------------------------------------------------------------------------------
 * Top level
 * --------------------------------------------------------------------------------------------------
-.subckt echtra vin vout vref iref trim0 trim1 trim2 trim3 trim4 vdd vss
-XCORE  vin v1 vo vb vbc vcp vdd vss echtra_core
-XTUNE  vref iref trim0 trim1 trim2 trim3 trim4 vb vb vbc vcp vdd vss echtra_tune
-XBUF   vo vout iref vdd vss echtra_buf
-XWIRES vin vo vb vbc vcp iref vout vss echtra_wires
+.subckt echtra vin vout vcmo vref iref pd trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
+XCORE  vin v1 vo vb vbc vcp pd vdd vss echtra_core
+XTUNE  vref iref pd trim0 trim1 trim2 trim3 trim4 trim5 vb vb vbc vcp vbl vcmo vdd vss echtra_tune
+XBUF   vo vout vbl pd vdd vss echtra_buf
+XWIRES vin vo vb vbc vcp vbl vout vcmo vdd vss echtra_wires
 .ends echtra

@@ -4,13 +4,13 @@
 
 .include echtra_ota.spice
 
-.subckt echtra_core vin v1 vo vb vbc vcp vdd vss
+.subckt echtra_core vin v1 vo vb vbc vcp pd vdd vss
 
 * --------------------------------------------------------------------------------------------------
 * Transconductors
 * --------------------------------------------------------------------------------------------------
-XG1 vin vo v1 vb vbc vcp vdd vss echtra_ota
-XG2 v1  vo vo vb vbc vcp vdd vss echtra_ota_fast
+XG1 vin vo v1 vb vbc vcp pd vdd vss echtra_ota
+XG2 v1  vo vo vb vbc vcp pd vdd vss echtra_ota_fast
 
 * --------------------------------------------------------------------------------------------------
 * Capacitors
@@ -44,6 +44,6 @@ XC2_5  vo vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XC2_6  vo vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * trim of C2, 3.3% of its units, for Q 0.71 at tt after extraction
-XC2_T  vo vss sky130_fd_pr__cap_mim_m3_1 w=7.8 l=7.8
+XC2_T  vo vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
 .ends echtra_core

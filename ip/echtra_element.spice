@@ -6,17 +6,20 @@
 
 .subckt echtra_element top in vb vbc vss
 
-* triode input, 3/3 in two fingers: gm 54 uS at VGS 1.0 V, VDS 0.2 V (nfet_01v8_lvt tt table,
-* L 4, same W/L); 9 um2 keeps its gate capacitance at vo near 75 fF
-XM1A s    in  vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.43 as=0.43 pd=2.43 ps=2.43 nf=1
-XM1B s    in  vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=4 ad=0.43 as=0.43 pd=2.43 ps=2.43 nf=1
+* triode input, 2.4/2.4 in two fingers: g = beta*Vds1 near 39 uS at Vds1 0.18 V (tt). Its
+* gate-drain capacitance in triode puts a right-half-plane zero at g/Cgd1, near 90 MHz, so its
+* area is kept small: at 4/4 the zero's lag raised Q by 0.02 and its spread over the corners.
+XM1A s    in  vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=2.4 ad=0.258 as=0.258 pd=1.63 ps=1.63 nf=1
+XM1B s    in  vss vss sky130_fd_pr__nfet_01v8_lvt w=1.2 l=2.4 ad=0.258 as=0.258 pd=1.63 ps=1.63 nf=1
 
-* Vds1 = vb - VGS2, 45/1 in four fingers: 24 uA at gm/ID 19, vdsat 0.08 V (nfet_01v8_lvt tt
-* table, L 1, VDS 0.4); longer, its gate capacitance would raise Q by about 1.5%
-XM2A c    vb  s   vss sky130_fd_pr__nfet_01v8_lvt w=11.25 l=1 ad=2.4188 as=2.4188 pd=11.68 ps=11.68 nf=1
-XM2B c    vb  s   vss sky130_fd_pr__nfet_01v8_lvt w=11.25 l=1 ad=2.4188 as=2.4188 pd=11.68 ps=11.68 nf=1
-XM2C c    vb  s   vss sky130_fd_pr__nfet_01v8_lvt w=11.25 l=1 ad=2.4188 as=2.4188 pd=11.68 ps=11.68 nf=1
-XM2D c    vb  s   vss sky130_fd_pr__nfet_01v8_lvt w=11.25 l=1 ad=2.4188 as=2.4188 pd=11.68 ps=11.68 nf=1
+* Vds1 = vb - VGS2, 64/1.4 in four fingers: 21 uA near weak inversion (nfet_01v8_lvt tt table,
+* L 1, VDS 0.2). Its threshold mismatch over Vds1 is a large share of the element's g error, so
+* it is drawn at twice the area that its bias needs. Four times would lower the pole at s and add
+* Q spread.
+XM2A c    vb  s   vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1.4 ad=3.44 as=3.44 pd=16.43 ps=16.43 nf=1
+XM2B c    vb  s   vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1.4 ad=3.44 as=3.44 pd=16.43 ps=16.43 nf=1
+XM2C c    vb  s   vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1.4 ad=3.44 as=3.44 pd=16.43 ps=16.43 nf=1
+XM2D c    vb  s   vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1.4 ad=3.44 as=3.44 pd=16.43 ps=16.43 nf=1
 
 * The upper cascode, 20/0.5 in four fingers, holds c at vbc - VGS3, so Vds1 no longer follows
 * the drain.

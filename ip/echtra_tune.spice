@@ -6,104 +6,200 @@
 .include echtra_opamp.spice
 .include echtra_element.spice
 
-.subckt echtra_tune vref iref trim0 trim1 trim2 trim3 trim4 vb vbr vbc vcp vdd vss
+.subckt echtra_tune vref iref pd trim0 trim1 trim2 trim3 trim4 trim5 vb vbr vbc vcp vbl vcmo
++ vdd vss
 
 * --------------------------------------------------------------------------------------------------
 * Trim divider
 * --------------------------------------------------------------------------------------------------
 * vp and vn sit at vcm +- dV/2, 1.6% a code
-XDIV  vref vp vn vcm trim0 trim1 trim2 trim3 trim4 vdd vss echtra_divider
+XDIV  vref vp vn vcm pdb trim0 trim1 trim2 trim3 trim4 trim5 vdd vss echtra_divider
 
 * --------------------------------------------------------------------------------------------------
-* Upper cascode bias
+* Common-mode output
 * --------------------------------------------------------------------------------------------------
-* twelve 25 kOhm units from vref, apart from the trim divider so nothing loads its taps
-XRD1   vref  vcbx vss  sky130_fd_pr__res_high_po_0p35 l=24.15
-XRD2   vcbx  vcmx vss  sky130_fd_pr__res_high_po_0p35 l=24.15
-XRD3   vcmx  xm3  vss  sky130_fd_pr__res_high_po_0p35 l=24.15
-XRD4   xm3   xm4  vss  sky130_fd_pr__res_high_po_0p35 l=24.15
-XRD5   xm4   xm5  vss  sky130_fd_pr__res_high_po_0p35 l=24.15
-XRD6   xm5   xm6  vss  sky130_fd_pr__res_high_po_0p35 l=24.15
-XRD7   xm6   xm7  vss  sky130_fd_pr__res_high_po_0p35 l=24.15
-XRD8   xm7   xm8  vss  sky130_fd_pr__res_high_po_0p35 l=24.15
-XRD9   xm8   xm9  vss  sky130_fd_pr__res_high_po_0p35 l=24.15
-XRD10 xm9   xm10 vss  sky130_fd_pr__res_high_po_0p35 l=24.15
-XRD11 xm10  xm11 vss  sky130_fd_pr__res_high_po_0p35 l=24.15
-XRD12 xm11  vss  vss  sky130_fd_pr__res_high_po_0p35 l=24.15
-
-* vbc, 1.1 V from 11/12 of vref, keeps 0.15 V over M2's saturation at ss, 85 C and code 0.
-* It carries gate current only, so 200 kOhm and 1 pF keep the outputs' coupling off the divider.
-XRF1  vcbx  vf1  vss  sky130_fd_pr__res_high_po_0p35 l=49.3
-XRF2  vf1   vf2  vss  sky130_fd_pr__res_high_po_0p35 l=49.3
-XRF3  vf2   vf3  vss  sky130_fd_pr__res_high_po_0p35 l=49.3
-XRF4  vf3   vbc  vss  sky130_fd_pr__res_high_po_0p35 l=49.3
-XCF   vbc   vss  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* six 50 kOhm units, tapped at 5/6 of vref; the stage before takes no DC current from vcmo
+XRM1  vref  vcmo vss  sky130_fd_pr__res_high_po_0p35 l=49.3
+XRM2  vcmo  cm2  vss  sky130_fd_pr__res_high_po_0p35 l=49.3
+XRM3  cm2   cm3  vss  sky130_fd_pr__res_high_po_0p35 l=49.3
+XRM4  cm3   cm4  vss  sky130_fd_pr__res_high_po_0p35 l=49.3
+XRM5  cm4   cm5  vss  sky130_fd_pr__res_high_po_0p35 l=49.3
+XRM6  cm5   cmf  vss  sky130_fd_pr__res_high_po_0p35 l=49.3
+XWMF  cmf   pdb  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
 * --------------------------------------------------------------------------------------------------
-* Bias from iref
+* Power-down and reference detectors
 * --------------------------------------------------------------------------------------------------
-* wide-swing reference, three units under three cascodes: the lower drains sit at vbc - VGSc.
-* Units of 32 um2 at gm/ID 8 (nfet_01v8 tt table, L 8, VDS 0.4), because Iref' sets G directly.
-XMB1  nb1  iref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMB2  nb1  iref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMB3  nb1  iref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMC1  iref vbc  nb1  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMC2  iref vbc  nb1  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMC3  iref vbc  nb1  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XLPN  pdb   pd    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XLPP  pdb   pd    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
-* Iref' = 2 iref sunk from X by six units at the reference's drain voltage
-XMO1  nb2  iref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMO2  nb2  iref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMO3  nb2  iref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMO4  nb2  iref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMO5  nb2  iref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMO6  nb2  iref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMD1  x    vbc  nb2  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMD2  x    vbc  nb2  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMD3  x    vbc  nb2  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMD4  x    vbc  nb2  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMD5  x    vbc  nb2  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMD6  x    vbc  nb2  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* vref and iref present: each detector pulls its node low against a weak pull-up, which pd opens.
+* The vref detector sits on the 4/6 tap, so hold lasts until vref is high enough (about 0.85 V)
+* for the replica to carry Iref'. Each pull-up is two 0.42/16 in series, because no pfet_01v8
+* model bin reaches a longer single device.
+XLVN  nv    cm2   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XLVP  nv    vss   pv1  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XLVQ  pv1   vss   pv   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XLVS  pv    pd    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XLIN  ni    iref  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XLIP  ni    vss   pi1  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XLIQ  pi1   vss   pi   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XLIS  pi    pd    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
-* vcp: a diode at five times the mirrors' density less 10 uA through 5 kOhm. The lower mirror
-* devices then keep 0.28 to 0.33 V (about vdsat + 0.08 V) from ss to ff, where the low pfet_01v8_lvt
-* threshold leaves the diode-side cascode little room
-XMCP  ca   ca   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XRCP  ca   vcp  vss      sky130_fd_pr__res_high_po_0p35 l=4
-XMCSA vcp  iref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMCSB vcp  iref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMCSC vcp  iref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* holdb = nor(nv, ni, pd), hold = not holdb
+XLN1  holdb nv    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XLN2  holdb ni    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XLN3  holdb pd    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XLP1  h1    nv    vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XLP2  h2    ni    h1   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XLP3  holdb pd    h2   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XLHN  hold  holdb vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XLHP  hold  holdb vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+
+* vb held at vss while hold is asserted
+XWHB  vb    hold  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+
+* --------------------------------------------------------------------------------------------------
+* Reference
+* --------------------------------------------------------------------------------------------------
+* iref is a self-cascoded diode at every moment: four units of 4/8 under 4/2, both gates on the
+* pin. Each copy below is the same two-device unit with its gates on nbias, which pd cuts from
+* iref and pulls to vss.
+XMRA  nr    iref  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMRB  nr    iref  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMRC  nr    iref  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMRD  nr    iref  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMSA  iref  iref  nr   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMSB  iref  iref  nr   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMSC  iref  iref  nr   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMSD  iref  iref  nr   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+
+XWBN  nbias pdb   iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XWBP  nbias pd    iref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XWBD  nbias pd    vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+
+* Iref' = 3.5 iref, fourteen units, sunk from X
+XMOA  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMOB  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMOC  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMOD  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMOE  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMOF  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMOG  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMOH  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMOI  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMOJ  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMOK  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMOL  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMOM  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMON  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMDA  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMDB  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMDC  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMDD  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMDE  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMDF  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMDG  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMDH  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMDI  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMDJ  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMDK  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMDL  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMDM  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMDN  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+
+* --------------------------------------------------------------------------------------------------
+* Bias lines
+* --------------------------------------------------------------------------------------------------
+* PMOS master: two units (5 uA) into a pfet_01v8_lvt diode at the op-amp output stage's density
+XMPA  np    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMPB  np    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMQA  pbias nbias np   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMQB  pbias nbias np   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMPD  pbias pbias vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+
+* vbl: two PMOS copies (10 uA) into four 2/1 diodes at 1.25 uA a square, vdsat near 0.1 V, for
+* the sinks that sit low (op-amp tail, buffer)
+XMLA  vbl   pbias vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XMLB  vbl   pbias vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XMLE  vbl   vbl   vss  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XMLF  vbl   vbl   vss  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XMLG  vbl   vbl   vss  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XMLH  vbl   vbl   vss  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+
+* vbc = vb + 5 uA x 56 kOhm, so M2's drain sits a fixed step above Vds1 at every code. The step
+* covers M3's VGS, 60 to 80 mV above M2's at its shorter length, and M2's vdsat with margin.
+XMPV  vbc   pbias vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XRVC  vbc   vb    vss      sky130_fd_pr__res_high_po_0p35 l=55.3
+
+* vcp sets the lower mirror devices' VSD to 0.40 VSG(d), where d is a diode at about four times
+* their density (10 uA less the divider's 4 uA), so the VSD follows the threshold from ss to ff,
+* which a fixed step cannot. It splits the room between the lower device at the highest input
+* level, the diode-side cascode at the lowest and the output cascode. The cascode replica that
+* hangs from the tap is fed by an equal current from above, so the divider sees no load and s
+* holds its ratio at every resistor corner.
+XMVD  vd    vd    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
+XMVA  nvd   nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMVB  nvd   nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMVC  nvd   nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMVE  nvd   nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMVF  vd    nbias nvd  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMVG  vd    nbias nvd  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMVH  vd    nbias nvd  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMVI  vd    nbias nvd  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XRV1  vdd   vtap  vss      sky130_fd_pr__res_high_po_0p35 l=79.4
+XRV2  vtap  vd    vss      sky130_fd_pr__res_high_po_0p35 l=119.6
+XMVK  vcp   vcp   vtap vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+XMWD  pw    pw    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+XMVT  vtap  pw    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+XMWA  nw    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMWE  pw    nbias nw   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMCA  nc    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMCE  vcp   nbias nc   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+
 
 * --------------------------------------------------------------------------------------------------
 * Replica
 * --------------------------------------------------------------------------------------------------
-* two copies of the OTA's element on each side; the cascode gates come in on vbr, joined to vb at
-* the top level, so the loop can be broken there
+* four copies of the OTA's element on each side, so the replica's own mismatch, which the loop
+* copies into every G, averages over four; the cascode gates come in on vbr, joined to vb at the
+* top level, so the loop can be broken there
 
 * non-inverting side at vp, under the mirror's diode; inverting side at vn, drawn from X
-XRPA  rmir vp vbr vbc vss echtra_element
-XRPB  rmir vp vbr vbc vss echtra_element
-XRNA  x    vn vbr vbc vss echtra_element
-XRNB  x    vn vbr vbc vss echtra_element
+XRPA  rmir  vp    vbr  vbc vss echtra_element
+XRPB  rmir  vp    vbr  vbc vss echtra_element
+XRPC  rmir  vp    vbr  vbc vss echtra_element
+XRPD  rmir  vp    vbr  vbc vss echtra_element
+XRNA  x     vn    vbr  vbc vss echtra_element
+XRNB  x     vn    vbr  vbc vss echtra_element
+XRNC  x     vn    vbr  vbc vss echtra_element
+XRND  x     vn    vbr  vbc vss echtra_element
 
-* mirror at the OTA's density, 720 um2 a device for matching
-* (gm/ID 9, pfet_01v8_lvt tt table, L 4, VSD 0.4)
-XRL1A rpin rmir vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 nf=1
-XRL1B rpin rmir vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 nf=1
-XRL2A rpo  rmir vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 nf=1
-XRL2B rpo  rmir vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 nf=1
-XRC1A rmir vcp  rpin vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 nf=1
-XRC1B rmir vcp  rpin vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 nf=1
-XRC2A x    vcp  rpo  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 nf=1
-XRC2B x    vcp  rpo  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8  as=5.8  pd=40.58 ps=40.58 nf=1
+* mirror at the OTAs' densities, four 720 um2 lower devices a side for matching
+XRL1A rpin  rmir  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 nf=1
+XRL1B rpin  rmir  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 nf=1
+XRL1C rpin  rmir  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 nf=1
+XRL1D rpin  rmir  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 nf=1
+XRL2A rpo   rmir  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 nf=1
+XRL2B rpo   rmir  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 nf=1
+XRL2C rpo   rmir  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 nf=1
+XRL2D rpo   rmir  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 nf=1
+XRC1A rmir  vcp   rpin vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
+XRC1B rmir  vcp   rpin vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
+XRC1C rmir  vcp   rpin vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
+XRC1D rmir  vcp   rpin vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
+XRC2A x     vcp   rpo  vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
+XRC2B x     vcp   rpo  vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
+XRC2C x     vcp   rpo  vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
+XRC2D x     vcp   rpo  vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
 
 * --------------------------------------------------------------------------------------------------
 * Loop
 * --------------------------------------------------------------------------------------------------
 * The op-amp holds X at the replica mirror's diode node rmir, and Rx returns X there, so both
 * sides of that mirror sit at one drain voltage at every corner. Rx keeps X from being a second
-* integrator, and at 60 kOhm holds the op-amp offset's share of Iref' near 0.2%.
-XRX   x    rmir vss      sky130_fd_pr__res_high_po_0p35 l=59.3
-XOP   rmir x    vb  iref vdd vss echtra_opamp
+* integrator, and at 10 kOhm holds the op-amp offset's share of Iref' near 0.3% a millivolt.
+XRX   x     rmir  vss      sky130_fd_pr__res_high_po_0p35 l=9.08
+XOP   rmir  x     vb   vbl nbias pbias hold holdb vdd vss echtra_opamp
 
 .ends echtra_tune

@@ -19,22 +19,24 @@ OUTPUT = ROOT / "build" / "gds" / "echtra_core.gds"
 # --------------------------------------------------------------------------------------------------
 # Each OTA pair is drawn as two-finger units (source, gate, drain, gate, source) in a common-centroid
 # row, so fingers is the count a device and must be even. Widths and lengths are in um. The element
-# pairs are the same in G1 and G2, and each OTA has its own mirror.
+# pairs are the same in G1 and G2, and each OTA has its own mirror. A pair's second device (B) may
+# take its own total width, w_b, as G1's output mirror device does to set the 10 kHz gain.
 
 SIZES = {
     #  entry                 w       l      fingers
-    "input":             {"w": 4.0,  "l": 4.0, "fingers": 2},   # element M1 of both OTAs
-    "cascode":           {"w": 45.0, "l": 1.0, "fingers": 4},   # element M2
+    "input":             {"w": 2.4,  "l": 2.4, "fingers": 2},   # element M1 of both OTAs
+    "cascode":           {"w": 64.0, "l": 1.4, "fingers": 4},   # element M2
     "upper":             {"w": 20.0, "l": 0.5, "fingers": 4},   # element M3
-    "g1_mirror":         {"w": 40.0, "l": 2.0, "fingers": 4},   # G1 M4, M5
+    "clamp":             {"w": 2.0,  "l": 1.0, "fingers": 2},   # M8, power-down pull-down, A and B
+    "g1_mirror":         {"w": 48.0, "l": 2.4, "fingers": 4, "w_b": 46.56},   # G1 M4, M5
     "g1_mirror_cascode": {"w": 80.0, "l": 1.0, "fingers": 8},   # G1 M6, M7
-    "g2_mirror":         {"w": 20.0, "l": 1.0, "fingers": 4},   # G2 M4, M5
-    "g2_mirror_cascode": {"w": 20.0, "l": 1.0, "fingers": 4},   # G2 M6, M7
+    "g2_mirror":         {"w": 34.0, "l": 1.7, "fingers": 4},   # G2 M4, M5
+    "g2_mirror_cascode": {"w": 80.0, "l": 1.0, "fingers": 8},   # G2 M6, M7
     #  entry                 w       l      units
     "unit":              {"w": 16.0, "l": 16.0},
     "c1":                {"units": 17},
     "c2":                {"units": 7},
-    "c2_trim":           {"w": 7.8,  "l": 7.8},                 # under the dummy row, on vo
+    "c2_trim":           {"w": 3.4,  "l": 3.4},                 # under the dummy row, on vo
 }
 OTAS = ("g1", "g2")
 
@@ -176,15 +178,19 @@ def checked(sizes):
         w, l, fingers = entry.get("w"), entry.get("l"), entry.get("fingers")
         if not all(isinstance(value, (int, float)) and value > 0 for value in (w, l)):
             raise LayoutError(f"{name}: w and l must be positive numbers, not {w!r} and {l!r}")
+        w_b = entry.get("w_b", w)
+        if not isinstance(w_b, (int, float)) or not 0 < w_b <= w:
+            raise LayoutError(f"{name}: w_b must be a positive number no larger than w = {w}, not {w_b!r}")
         if not isinstance(fingers, int) or fingers < 2 or fingers % 2:
             raise LayoutError(f"{name}: fingers must be an even count of at least 2, not {fingers!r}")
         minimum = PMOS_MIN_L if kind == "p" else NMOS_MIN_L
         if l < minimum:
             raise LayoutError(f"{name}: l = {l} um is below the {minimum} um that the device allows")
-        if not on_grid(l) or not on_grid(w / fingers):
-            raise LayoutError(f"{name}: l = {l} and w / fingers = {w / fingers:g} um must lie on the {GRID} um grid")
-        if w / fingers < LVT_MIN_W:
-            raise LayoutError(f"{name}: a finger of w / fingers = {w / fingers:g} um is narrower than {LVT_MIN_W} um")
+        for width in dict.fromkeys((w, w_b)):
+            if not on_grid(l) or not on_grid(width / fingers):
+                raise LayoutError(f"{name}: l = {l} and w / fingers = {width / fingers:g} um must lie on the {GRID} um grid")
+            if width / fingers < LVT_MIN_W:
+                raise LayoutError(f"{name}: a finger of w / fingers = {width / fingers:g} um is narrower than {LVT_MIN_W} um")
     for name in ("unit", "c2_trim"):
         for key in ("w", "l"):
             value = sizes[name].get(key)
@@ -228,6 +234,7 @@ def draw_row(cell, size, y, flip, nets, spines):
     """Draw one pair at height y (flipped rows put the gates below). Returns the tracks' heights."""
     w, l, fingers = size["w"], size["l"], size["fingers"]
     finger_w = w / fingers
+    widths = {"A": finger_w, "B": size.get("w_b", w) / fingers}
     pattern = centroid(fingers // 2)
     unit_w = 2 * l + 2 * SD_END + SD_MID
     pitch = unit_w + UNIT_SPACE
@@ -246,13 +253,13 @@ def draw_row(cell, size, y, flip, nets, spines):
     bar0, bar1 = finger_w + BAR_GAP, finger_w + BAR_GAP + BAR_HEIGHT
     bar_mid = (bar0 + bar1) / 2
 
-    def column(x, net, contacts=True):
+    def column(x, net, contacts=True, height=finger_w):
         """Contacts down a source or drain, and its met1 to the net's track."""
         if contacts:
-            cuts(cell, "licon", x - LICON / 2, at(DIFF_LICON), x + LICON / 2, at(finger_w - DIFF_LICON), LICON, LICON_SPACE)
-            rect("li", x - LICON / 2, DIFF_LICON - LI_LICON, x + LICON / 2, finger_w - DIFF_LICON + LI_LICON)
-            cuts(cell, "mcon", x - MCON / 2, at(DIFF_LICON), x + MCON / 2, at(finger_w - DIFF_LICON), MCON, MCON_SPACE)
-            low, high = DIFF_LICON - M1_END, finger_w - DIFF_LICON + M1_END
+            cuts(cell, "licon", x - LICON / 2, at(DIFF_LICON), x + LICON / 2, at(height - DIFF_LICON), LICON, LICON_SPACE)
+            rect("li", x - LICON / 2, DIFF_LICON - LI_LICON, x + LICON / 2, height - DIFF_LICON + LI_LICON)
+            cuts(cell, "mcon", x - MCON / 2, at(DIFF_LICON), x + MCON / 2, at(height - DIFF_LICON), MCON, MCON_SPACE)
+            low, high = DIFF_LICON - M1_END, height - DIFF_LICON + M1_END
         else:
             low, high = bar_mid - MCON / 2 - M1_END, bar_mid + MCON / 2 + M1_END
         track = tracks[net]
@@ -261,20 +268,21 @@ def draw_row(cell, size, y, flip, nets, spines):
 
     for index, device in enumerate(pattern):
         source, gate, drain = nets[device]
+        height = widths[device]
         x0 = left + index * pitch
         x1 = x0 + unit_w
-        rect("diff", x0, 0, x1, finger_w)
+        rect("diff", x0, 0, x1, height)
         for gx in (x0 + SD_END, x0 + SD_END + l + SD_MID):
             rect("poly", gx, -POLY_ENDCAP, gx + l, bar1)
         rect("poly", x0, bar0, x1, bar1)
         ends = (x0 + DIFF_LICON + LICON / 2, x1 - DIFF_LICON - LICON / 2)
         for x in ends:
-            column(x, source)
+            column(x, source, height=height)
             via(cell, "licon", x, at(bar_mid), LICON)
             rect("li", x - LICON / 2, bar_mid - GATE_PAD / 2, x + LICON / 2, bar_mid + GATE_PAD / 2)
             via(cell, "mcon", x, at(bar_mid), MCON)
             column(x, gate, contacts=False)
-        column(x0 + SD_END + l + SD_MID / 2, drain)
+        column(x0 + SD_END + l + SD_MID / 2, drain, height=height)
 
     implant = "psdm" if flip else "nsdm"
     rect(implant, left - IMPLANT, -IMPLANT, right + IMPLANT, finger_w + IMPLANT)
@@ -338,6 +346,7 @@ ROWS = [
     ("input",          "n", ("vss", "inp", "sp"),      ("vss", "inn", "sn")),
     ("cascode",        "n", ("sp", "vb", "cp"),        ("sn", "vb", "cn")),
     ("upper",          "n", ("cp", "vbc", "mir"),      ("cn", "vbc", "out")),
+    ("clamp",          "n", ("vss", "pd", "out"),      ("vss", "pd", "out")),
     ("mirror_cascode", "p", ("pin", "vcp", "mir"),     ("pout", "vcp", "out")),
     ("mirror",         "p", ("vdd", "mir", "pin"),     ("vdd", "mir", "pout")),
 ]
@@ -346,7 +355,7 @@ KINDS |= {f"{ota}_{row}": kind for ota in OTAS for row, kind, *_ in ROWS if row.
 INNER = ["sp", "sn", "cp", "cn", "mir", "pin", "pout"]
 # Port spines by core net, from the ring outward. v1 sits between bias spines, away from vin and
 # vo. vo comes last and one pitch clear of vss, beside the other OTA's vo across the gap.
-SPINE_ORDER = ["vdd", "vin", "vcp", "v1", "vb", "vbc", "vss", "vo"]
+SPINE_ORDER = ["vdd", "vin", "vcp", "v1", "vb", "vbc", "pd", "vss", "vo"]
 ROW_GAP = 2 * TAP_MARGIN + TAP_WIDTH
 
 
@@ -633,11 +642,11 @@ def draw_array(top, sizes, vo_x, plate_span, plate_bottom, v1_end):
 # terminals of G1 and G2 on core nets
 G1 = {"inp": "vin", "inn": "vo", "out": "v1"}
 G2 = {"inp": "v1", "inn": "vo", "out": "vo"}
-BIAS = {net: net for net in ("vb", "vbc", "vcp", "vdd", "vss")}
+BIAS = {net: net for net in ("vb", "vbc", "vcp", "pd", "vdd", "vss")}
 
 # Buses run from the top of the channel down. v1 goes first, so the array's v1 wires meet it
 # without crossing another, and vo crosses the channel in met3 under them all.
-BUSES = ["v1", "vb", "vbc", "vcp", "vdd", "vin"]
+BUSES = ["v1", "vb", "vbc", "vcp", "pd", "vdd", "vin"]
 OTA_GAP = 2.0
 CHANNEL_GAP = 2.0
 

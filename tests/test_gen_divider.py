@@ -13,8 +13,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 import check_divider  # noqa: E402
 import gen_divider  # noqa: E402
 
-TAPS = 32
-BITS = 5
+TAPS = 64
+BITS = 6
 NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 
@@ -45,7 +45,7 @@ def switches(devices):
 # --------------------------------------------------------------------------------------------------
 
 def test_ports(text):
-    assert (".subckt echtra_divider vref vp vn vcm trim0 trim1 trim2 trim3 trim4 vdd vss"
+    assert (".subckt echtra_divider vref vp vn vcm on trim0 trim1 trim2 trim3 trim4 trim5 vdd vss"
             in text.splitlines())
 
 
@@ -63,13 +63,30 @@ def test_string_has_every_tap(devices):
     assert all(nets[2] == "vss" for nets in resistors)
 
 
+def test_string_ends_on_foot(devices):
+    resistors = [nets for name, nets, model, _ in devices if model == gen_divider.RESISTOR]
+    assert resistors[0][0] == "vref"
+    assert resistors[-1][1] == "foot"
+    assert not any("vss" in nets[:2] for nets in resistors)
+
+
+def test_foot_switch(devices):
+    found = [(nets, model, settings) for _, nets, model, settings in devices
+             if "foot" in (nets[0], nets[2]) and model != gen_divider.RESISTOR]
+    assert len(found) == 1
+    (drain, gate, source, body), model, settings = found[0]
+    assert model == NFET
+    assert (drain, gate, source, body) == ("foot", "on", "vss", "vss")
+    assert float(settings["w"]) == gen_divider.FOOT[1]
+
+
 def test_no_multiplier(text):
     assert not re.search(r"\bm\s*=", text, re.IGNORECASE)
 
 
 def test_mos_geometry_and_bodies(devices):
     mos = [device for device in devices if device[2].startswith((NFET, PFET))]
-    assert len(mos) == 8 * (TAPS - 1) + 2 * BITS
+    assert len(mos) == 8 * (TAPS - 1) + 2 * BITS + 1
     for name, nets, model, settings in mos:
         width = float(settings["w"])
         assert float(settings["ad"]) == pytest.approx(width * 0.29), name
@@ -146,6 +163,18 @@ def test_bad_arguments(arguments, message, capsys, tmp_path):
     assert not (tmp_path / "divider.spice").exists()
 
 
+@pytest.mark.parametrize("arguments, message", [
+    (["--codes", str(TAPS)], f"outside 0 to {TAPS - 1}"),
+    (["--codes", "1.5"], "not a whole number"),
+    (["--codes", "7", "7"], "at least two different codes"),
+])
+def test_check_bad_codes(arguments, message, capsys):
+    with pytest.raises(SystemExit) as stop:
+        check_divider.main(arguments)
+    assert stop.value.code == 2
+    assert message in capsys.readouterr().err
+
+
 def test_writes_output(tmp_path):
     target = tmp_path / "divider.spice"
     assert gen_divider.main(["--output", str(target)]) == 0
@@ -157,7 +186,7 @@ def test_writes_output(tmp_path):
 # --------------------------------------------------------------------------------------------------
 
 def test_operating_point_tt(tmp_path):
-    codes = [0, 16, 31]
+    codes = [0, TAPS // 2, TAPS - 1]
     netlist = ROOT / "ip" / "echtra_divider.spice"
     result = check_divider.corner_run("tt", tmp_path, netlist, TAPS, codes, transient=False)
     ideal = gen_divider.differences(TAPS)

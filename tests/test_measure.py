@@ -14,7 +14,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 from measure import (MeasureError, average_power, cutoff, gain_at, harmonic_dbc,  # noqa: E402
-                     read_wrdata, resonance, settle_time, trim_search, worst)
+                     read_wrdata, resonance, settle_time, trim_search, window_mean, worst)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -418,6 +418,36 @@ def test_settle_zero_final():
 
 
 # --------------------------------------------------------------------------------------------------
+# Window mean
+# --------------------------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("start, stop", [(1e-6, 3e-6), (2.5e-6, 9.75e-6)])
+def test_window_mean_of_a_ramp(start, stop):
+    # unevenly spaced points, and window ends that fall between them
+    time = np.sort(np.concatenate((np.linspace(0, 10e-6, 37), [4.123e-6, 7.77e-6])))
+    signal = 3.0 + 2e5 * time
+    assert window_mean(time, signal, start, stop) == pytest.approx(3.0 + 2e5 * (start + stop) / 2,
+                                                                   rel=1e-9)
+
+
+def test_window_mean_takes_only_its_window():
+    time = np.linspace(0, 10e-6, 1001)
+    signal = np.where(time < 5e-6, 1.0, 4.0)
+    assert window_mean(time, signal, 6e-6, 9e-6) == pytest.approx(4.0)
+    assert window_mean(time, signal, 1e-6, 4e-6) == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("start, stop, message", [
+    (3e-6, 3e-6, "empty"), (4e-6, 2e-6, "empty"), (5e-6, 12e-6, "leaves the record"),
+    (-1e-6, 2e-6, "leaves the record"),
+])
+def test_window_mean_bad_window(start, stop, message):
+    time = np.linspace(0, 10e-6, 101)
+    with pytest.raises(MeasureError, match=message):
+        window_mean(time, np.ones_like(time), start, stop)
+
+
+# --------------------------------------------------------------------------------------------------
 # Worst case
 # --------------------------------------------------------------------------------------------------
 
@@ -486,8 +516,8 @@ def test_trim_target_below_range():
 
 
 def test_trim_target_above_range():
-    with pytest.raises(MeasureError, match="ran out at code 31"):
-        trim_search(table_cutoff, target=1.4e6)
+    with pytest.raises(MeasureError, match="ran out at code 63"):
+        trim_search(table_cutoff, target=2.5e6)
 
 
 def test_trim_non_monotonic():

@@ -88,21 +88,35 @@ def test_ac_without_file_fails(tmp_path):
 # tran
 # --------------------------------------------------------------------------------------------------
 
-def test_tran_reads_third_not_second_harmonic(tmp_path):
-    time = np.linspace(0, 25e-6, 12501)
+def tone(time, hd2_db, hd3_db):
     phase = 2 * math.pi * 200e3 * time
-    vout = 0.5 + 0.2 * np.sin(phase) + 0.2 * 10 ** (-30 / 20) * np.sin(2 * phase) \
-        + 0.2 * 10 ** (-45 / 20) * np.sin(3 * phase + 0.3)
-    write_pairs(tmp_path / "tran.dat", time, vout)
+    return 0.5 + 0.2 * np.sin(phase) + 0.2 * 10 ** (hd2_db / 20) * np.sin(2 * phase) \
+        + 0.2 * 10 ** (hd3_db / 20) * np.sin(3 * phase + 0.3)
+
+
+@pytest.mark.parametrize("vout, vo", [((-30, -45), (-52, -41)), ((-52, -41), (-30, -45))])
+def test_tran_reads_each_harmonic_at_each_node(tmp_path, vout, vo):
+    time = np.linspace(0, 25e-6, 12501)
+    write_pairs(tmp_path / "tran.dat", time, tone(time, *vout), tone(time, *vo))
     code, figures, _ = post("tran", tmp_path)
     assert code == 0
-    assert figures["hd3_dbc"] == pytest.approx(-45, abs=0.1)
-    assert figures["hd2_dbc"] == pytest.approx(-30, abs=0.1)
+    assert figures["hd2_dbc"] == pytest.approx(vout[0], abs=0.1)
+    assert figures["hd3_dbc"] == pytest.approx(vout[1], abs=0.1)
+    assert figures["hd2_vo_dbc"] == pytest.approx(vo[0], abs=0.1)
+    assert figures["hd3_vo_dbc"] == pytest.approx(vo[1], abs=0.1)
+
+
+def test_tran_without_the_vo_record_fails(tmp_path):
+    time = np.linspace(0, 25e-6, 12501)
+    write_pairs(tmp_path / "tran.dat", time, tone(time, -30, -45))
+    code, figures, error = post("tran", tmp_path)
+    assert code == 1 and not figures and "columns" in error
 
 
 def test_tran_with_short_record_fails(tmp_path):
     time = np.linspace(0, 4e-6, 200)
-    write_pairs(tmp_path / "tran.dat", time, np.sin(2 * math.pi * 200e3 * time))
+    wave = np.sin(2 * math.pi * 200e3 * time)
+    write_pairs(tmp_path / "tran.dat", time, wave, wave)
     code, _, error = post("tran", tmp_path)
     assert code == 1 and "period" in error
 
@@ -209,3 +223,70 @@ def test_noise_without_total_fails(tmp_path):
 def test_unknown_bench_fails(tmp_path):
     code, _, error = post("nobench", tmp_path)
     assert code == 2 and "usage" in error
+
+
+# --------------------------------------------------------------------------------------------------
+# refs
+# --------------------------------------------------------------------------------------------------
+
+REFS_LOG = """i_normal_ua = {normal}
+i_vref_missing_ua = {vref}
+i_iref_missing_ua = {iref}
+i_vref_late_ua = {late}
+i_vref_after_ua = {normal}
+"""
+
+
+@pytest.mark.parametrize("vref, iref", [(150.0, 40.0), (40.0, 150.0)])
+def test_refs_ratios_keep_each_case_apart(tmp_path, vref, iref):
+    (tmp_path / "run.log").write_text(REFS_LOG.format(normal=300.0, vref=vref, iref=iref, late=450.0))
+    code, figures, _ = post("refs", tmp_path)
+    assert code == 0
+    assert figures["vref_missing_ratio"] == pytest.approx(vref / 300.0, rel=1e-4)
+    assert figures["iref_missing_ratio"] == pytest.approx(iref / 300.0, rel=1e-4)
+    assert figures["vref_late_ratio"] == pytest.approx(1.5, rel=1e-4)
+
+
+@pytest.mark.parametrize("log", [
+    REFS_LOG.format(normal=0.0, vref=1.0, iref=1.0, late=1.0),
+    REFS_LOG.format(normal=300.0, vref=1.0, iref=1.0, late=1.0).replace("i_iref_missing_ua", "i_iref_ua"),
+    "",
+])
+def test_refs_without_a_usable_case_fails(tmp_path, log):
+    (tmp_path / "run.log").write_text(log)
+    code, _, error = post("refs", tmp_path)
+    assert code == 1 and "run.log" in error
+
+
+# --------------------------------------------------------------------------------------------------
+# pd
+# --------------------------------------------------------------------------------------------------
+
+def waking(time, final, start, settle):
+    """0 V until start, then final, within 1% of it at start + settle."""
+    value = final * (1 - np.exp(-(time - start) / (settle / math.log(100))))
+    return np.where(time < start, 0.0, value)
+
+
+def pd_record(supply_pd, vb_settle, vo_settle):
+    time = np.linspace(0, 160e-6, 16001)
+    supply = np.where((time > 20.1e-6) & (time < 120e-6), supply_pd, 300e-6)
+    return time, supply, waking(time, 0.7, 120e-6, vb_settle), waking(time, 1.0, 120e-6, vo_settle)
+
+
+@pytest.mark.parametrize("vb_settle, vo_settle", [(2e-6, 6e-6), (6e-6, 2e-6)])
+def test_pd_current_and_wake_up(tmp_path, vb_settle, vo_settle):
+    write_pairs(tmp_path / "pd.dat", *pd_record(0.4e-6, vb_settle, vo_settle))
+    code, figures, _ = post("pd", tmp_path)
+    assert code == 0
+    assert figures["i_pd_ua"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["wake_vb_us"] == pytest.approx(vb_settle * 1e6, rel=0.01)
+    assert figures["wake_vo_us"] == pytest.approx(vo_settle * 1e6, rel=0.01)
+
+
+def test_pd_record_cut_short_fails(tmp_path):
+    time, supply, vb, vo = pd_record(0.4e-6, 2e-6, 6e-6)
+    keep = time < 110e-6
+    write_pairs(tmp_path / "pd.dat", time[keep], supply[keep], vb[keep], vo[keep])
+    code, figures, error = post("pd", tmp_path)
+    assert code == 1 and not figures and "record" in error

@@ -53,7 +53,8 @@ def deck(corner, codes, netlist, taps, transient=True):
     for code in codes:
         pins = " ".join(f"t{code}_{bit}" for bit in range(bits))
         lines.append(f"Vref{code} vref{code} 0 DC {vref:g} PWL(0 0 {RAMP:g} {vref:g})")
-        lines.append(f"XD{code} vref{code} vp{code} vn{code} vcm{code} {pins} vdd 0 echtra_divider")
+        lines.append(f"XD{code} vref{code} vp{code} vn{code} vcm{code} vdd {pins} vdd 0 "
+                     f"echtra_divider")
         for bit in range(bits):
             rail = "vdd" if code >> bit & 1 else "0"
             lines.append(f"RT{code}_{bit} t{code}_{bit} {rail} {DRIVE:g}")
@@ -103,7 +104,7 @@ def settle_time(time, wave):
 
 
 def corner_run(corner, folder, netlist, taps, codes=None, transient=True):
-    codes = list(range(taps)) if codes is None else codes
+    codes = list(range(taps)) if codes is None else sorted(set(codes))
     where = Path(folder) / corner
     kit.run(deck(corner, codes, netlist, taps, transient), where, "codes")
     values = np.array([np.loadtxt(where / f"op{code}.txt")[1:] for code in codes])
@@ -113,7 +114,9 @@ def corner_run(corner, folder, netlist, taps, codes=None, transient=True):
 
     result["dv"] = result["vp"] - result["vn"]
     result["cm"] = (result["vp"] + result["vn"]) / 2 - result["vcm"]
-    result["step"] = result["dv"][:-1] / result["dv"][1:] - 1
+    # Step per code, spread over the gap when the code list is sparse
+    gaps = np.diff(codes)
+    result["step"] = (result["dv"][:-1] / result["dv"][1:]) ** (1 / gaps) - 1
     rows = np.arange(len(codes))
     result["path"] = np.concatenate([result["vp"] - result["tp"][rows, codes],
                                      result["vn"] - result["tn"][rows, codes]])
@@ -162,7 +165,9 @@ def report(result, checks):
         print(f"{code:4d} {result['vp'][index]:10.6f} {result['vn'][index]:10.6f} "
               f"{result['cm'][index] * 1e3:9.4f} {result['dv'][index] * 1e3:10.4f} {step}")
     print(f"vcm {result['vcm'].mean():.6f} V")
-    ends = [(code, dv) for code, dv in zip(result["codes"], result["dv"]) if code in (0, 16, 31)]
+    taps = result["tp"].shape[1]
+    marked = (0, taps // 2, taps - 1)
+    ends = [(code, dv) for code, dv in zip(result["codes"], result["dv"]) if code in marked]
     print(", ".join(f"dV({code}) {dv * 1e3:.4f} mV" for code, dv in ends))
     for label, value, passed in checks:
         print(f"  {'pass' if passed else 'FAIL'}  {label:24s} {value}")
@@ -172,14 +177,28 @@ def report(result, checks):
 # Command line
 # --------------------------------------------------------------------------------------------------
 
+def trim_code(text):
+    try:
+        code = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"'{text}' is not a whole number")
+    if not 0 <= code < gen_divider.TAPS:
+        raise argparse.ArgumentTypeError(f"code {code} is outside 0 to {gen_divider.TAPS - 1}")
+    return code
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Check echtra_divider at every code and corner.")
+    parser = argparse.ArgumentParser(description="Check echtra_divider over its codes and corners.")
     parser.add_argument("--folder", type=Path, default=ROOT / "build" / "divider",
                         help="run folder")
     parser.add_argument("--netlist", type=Path, default=NETLIST, help="divider netlist")
     parser.add_argument("--corners", nargs="+", default=list(kit.CORNERS),
                         choices=list(kit.CORNERS))
+    parser.add_argument("--codes", nargs="+", type=trim_code, default=None,
+                        help=f"codes to run, 0 to {gen_divider.TAPS - 1} (default all)")
     args = parser.parse_args(argv)
+    if args.codes is not None and len(set(args.codes)) < 2:
+        parser.error("--codes needs at least two different codes for the step check")
 
     try:
         return check(args)
@@ -199,7 +218,8 @@ def check(args):
           f"{'pass' if fitted else 'FAIL'}")
 
     for corner in args.corners:
-        result = corner_run(corner, args.folder, args.netlist.resolve(), gen_divider.TAPS)
+        result = corner_run(corner, args.folder, args.netlist.resolve(), gen_divider.TAPS,
+                            args.codes)
         checks = verdicts(result, gen_divider.TAPS)
         report(result, checks)
         failed |= not all(passed for _, _, passed in checks)

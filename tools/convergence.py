@@ -21,10 +21,13 @@ CORNERS = ("tt", "ss", "ff")
 
 # bench: deck, record file, its vectors, figures compared
 BENCHES = {
-    "tran":     ("benches/tran.sp", "tran.dat", ["vout"], ("hd3_dbc", "hd2_dbc", "power_mw")),
+    "tran":     ("benches/tran.sp", "tran.dat", ["vout", "vo"],
+                 ("hd3_dbc", "hd2_dbc", "hd3_vo_dbc", "hd2_vo_dbc", "power_mw")),
     "function": ("benches/function.sp", "function.dat", ["vout", "vb", "vds1"],
                  ("reject_db", "settle_us", "vds1_settle_us")),
     "late":     ("benches/late.sp", "late.dat", ["vb", "vds1"], ("settle_us", "vds1_settle_us")),
+    "pd":       ("benches/pd.sp", "pd.dat", ["supply", "vb", "vo"],
+                 ("i_pd_ua", "wake_vb_us", "wake_vo_us")),
 }
 
 RECORD_VECTORS = {record: vectors for _, record, vectors, _ in BENCHES.values()}
@@ -37,9 +40,11 @@ VARIANTS = {
     "trap_fine": ("trap", 0.5e-9, 1e-5),
 }
 
-# agreement: dB figures within 0.3 dB, power within 1%, settling within 10% or 0.2 us
+# agreement: dB figures within 0.3 dB, power within 1%, currents within 5% or 20 nA, settling
+# within 10% or 0.2 us
 DB_TOL      = 0.3
 POWER_TOL   = 0.01
+CURRENT_TOL = (0.05, 0.02)
 SETTLE_TOL  = (0.10, 0.2)
 
 # response shape above the band
@@ -95,6 +100,9 @@ def agree(name, reference, value):
         return abs(value - reference) <= DB_TOL
     if name.endswith("_mw"):
         return abs(value - reference) <= POWER_TOL * abs(reference)
+    if name.endswith("_ua"):
+        relative, absolute = CURRENT_TOL
+        return abs(value - reference) <= max(relative * abs(reference), absolute)
     relative, absolute = SETTLE_TOL
     return abs(value - reference) <= max(relative * abs(reference), absolute)
 

@@ -18,9 +18,9 @@ NAME = "echtra_divider"
 
 VREF     = 1.2
 VCM      = VREF * 5 / 6
-DV_MID   = 0.2542
+DV_MID   = 0.2309
 STEP     = 1.016
-TAPS     = 32
+TAPS     = 64
 CURRENT  = 3e-6
 
 # --------------------------------------------------------------------------------------------------
@@ -46,6 +46,7 @@ SWITCH_N  = ("sky130_fd_pr__nfet_01v8_lvt", 1.0, 0.15)
 SWITCH_P  = ("sky130_fd_pr__pfet_01v8_lvt", 1.0, 0.35)
 INVERT_N  = ("sky130_fd_pr__nfet_01v8", 0.42, 0.15)
 INVERT_P  = ("sky130_fd_pr__pfet_01v8", 0.42, 0.15)
+FOOT      = ("sky130_fd_pr__nfet_01v8", 20.0, 0.15)
 DIFFUSION = 0.29
 
 
@@ -82,13 +83,13 @@ def tap_voltages(taps):
 # --------------------------------------------------------------------------------------------------
 
 def string_sections(taps):
-    """(name, top node, bottom node, top voltage, bottom voltage) from vref down to vss."""
+    """(name, top node, bottom node, top voltage, bottom voltage) from vref down to foot."""
     upper, lower = tap_voltages(taps)
     nodes = [("vref", VREF)]
     nodes += [(f"tp{code}", upper[code]) for code in range(taps)]
     nodes += [("vcm", VCM)]
     nodes += [(f"tn{code}", lower[code]) for code in reversed(range(taps))]
-    nodes += [("vss", 0.0)]
+    nodes += [("foot", 0.0)]
     names = {"vref": "top", f"tp{taps - 1}": "midp", "vcm": "midn", "tn0": "bot"}
     return [(names.get(high[0], "tap"), high[0], low[0], high[1], low[1])
             for high, low in zip(nodes, nodes[1:])]
@@ -187,7 +188,7 @@ def netlist(taps=TAPS, current=CURRENT, command=None):
     lines.append(f"* String {total / 1e3:.1f} kohm at tt 27 C, {VREF / total * 1e6:.3f} uA from "
                  f"vref {VREF:g} V.")
     lines.append("")
-    lines.append(f".subckt {NAME} vref vp vn vcm {' '.join(trims)} vdd vss")
+    lines.append(f".subckt {NAME} vref vp vn vcm on {' '.join(trims)} vdd vss")
     lines.append("")
 
     lines += ruled("Resistor string")
@@ -198,6 +199,12 @@ def netlist(taps=TAPS, current=CURRENT, command=None):
             lines.append(f"XR{number} {top} {bottom} vss {RESISTOR} l={length:g}")
     lines.append("")
 
+    lines += ruled("Foot switch")
+    lines.append(f"* {FOOT[1]:g} um wide stays under 40 ohm at ss, -40 C, 1.7 V and moves vcm by "
+                 f"about 20 uV")
+    lines.append(mos("XF", "foot", "on", "vss", "vss", FOOT))
+    lines.append("")
+
     lines += ruled("Trim complements")
     lines.append("* minimum devices, because the trim bits are static")
     for bit in range(bits):
@@ -206,7 +213,9 @@ def netlist(taps=TAPS, current=CURRENT, command=None):
     lines.append("")
 
     lines += ruled("Upper selector")
-    lines.append("* lvt transmission gates pass 0.88 to 1.12 V at 1.7 V; 1 um wide settles a code in 0.7 us at ss")
+    upper, lower = tap_voltages(taps)
+    lines.append(f"* lvt transmission gates pass {min(lower):.3f} to {max(upper):.3f} V at 1.7 V. "
+                 f"They are 1 um wide to settle a code within 1 us at ss.")
     lines += tree("p", taps, bits, "vp")
     lines += ruled("Lower selector")
     lines += tree("n", taps, bits, "vn")

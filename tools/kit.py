@@ -15,6 +15,10 @@ COMBINED = PDK_ROOT / PDK / "libs.tech" / "combined"
 ROOT = Path(__file__).resolve().parent.parent
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+# trim codes: six bits, the untrimmed code in the middle
+CODES    = 64
+MID_CODE = 32
 PASSIVES = {"nom": "typical", "low": "low", "high": "high"}
 
 # corner name: process, vdd, temp, res, cap
@@ -149,7 +153,7 @@ def bench_deck(deck_path, header, netlist, code=None):
     return header.rstrip() + "\n" + body.partition("\n")[2]
 
 
-def fixture_deck(header, netlist, source, control, code=16):
+def fixture_deck(header, netlist, source, control, code=MID_CODE):
     """ECHTRA in its bench fixture with steady supplies, a source line and control lines."""
     lines = [bench_deck(ROOT / "benches" / "fixture.spice", header, netlist, code).rstrip(),
              bench_text(ROOT / "benches" / "supplies.spice").rstrip(),

@@ -258,6 +258,21 @@ def average_power(time, voltage, current):
     return float(area / (time[-1] - time[0]))
 
 
+def window_mean(time, signal, start, stop):
+    """Trapezoid mean of a signal from start to stop, which must lie inside the record."""
+    time, signal = _pair("time", time, "signal", signal)
+    if not start < stop:
+        raise MeasureError(f"window {start:g} to {stop:g} s is empty")
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s leaves the record ({time[0]:g} to "
+                           f"{time[-1]:g} s)")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, signal)
+    area = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid))
+    return float(area / (stop - start))
+
+
 def settle_time(time, signal, t_start, tolerance=0.01):
     """Time from t_start until the signal stays within tolerance * |final| of its last sample.
 
@@ -309,7 +324,7 @@ def worst(values, key="max"):
 # Trim search
 # --------------------------------------------------------------------------------------------------
 
-def trim_search(measure, target=1e6, low=0, high=31):
+def trim_search(measure, target=1e6, low=0, high=63):
     """Trim code whose cutoff is nearest target, for a cutoff that rises with the code.
 
     Returns (code, cutoff, {code: cutoff} of every code measured).

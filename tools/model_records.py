@@ -15,6 +15,7 @@ RUNS = ROOT / "build" / "signoff" / "echtra.sim.records" / "spec" / "records"
 DOC = ROOT / "doc" / "records.rst"
 CORNERS = ("tt", "ss", "ff")
 COMMAND = "make records"
+MID_CODE = 32
 
 HD3_LIMIT_DBC   = -40.0
 HD3_AGREEMENT_DB = 3.0
@@ -107,7 +108,7 @@ def amplitude_section(rows):
         body.append(cells)
     header = ["mVpp"] + [f"{corner} {name}" for corner in CORNERS for name in ("HD3", "HD2")]
     lines = ["1 Distortion against amplitude", "==============================", "",
-             "The next table gives HD3 and HD2 at vout in dBc, for a 200 kHz tone at code 16, at "
+             f"The next table gives HD3 and HD2 at vout in dBc, for a 200 kHz tone at code {MID_CODE}, at "
              "each corner's own supply and temperature.", ""]
     lines += table(header, body)
     if misses:
@@ -133,7 +134,7 @@ def agreement_section(rows):
         body.append([corner, shown(transistor), shown(model), shown(difference, 2)])
     lines = ["2 Model against transistors", "===========================", "",
              "The next table compares HD3 of the model filter with that of the transistor filter "
-             "(extracted core) at 400 mVpp and 200 kHz, code 16.", ""]
+             f"(extracted core) at 400 mVpp and 200 kHz, code {MID_CODE}.", ""]
     lines += table(["Corner", "Transistors (dBc)", "Model (dBc)", "Model less transistors (dB)"],
                    body)
     verdict = "within" if worst <= HD3_AGREEMENT_DB else "outside"
@@ -157,7 +158,7 @@ def frequency_section(rows):
     mvpp = model[0]["mvpp"]
     header = ["Tone (kHz)"] + [f"{corner} {name}" for corner in corners for name in ("HD3", "HD2")]
     lines = ["3 Distortion against frequency", "==============================", "",
-             f"The next table gives HD3 and HD2 at vout in dBc for a {mvpp:g} mVpp tone at code 16, "
+             f"The next table gives HD3 and HD2 at vout in dBc for a {mvpp:g} mVpp tone at code {MID_CODE}, "
              f"at {', '.join(corners)}.", ""]
     return lines + table(header, body)
 
@@ -205,10 +206,10 @@ def code_section(rows):
         if max(steps) > STEP_AIM_PCT:
             notes.append(f"{corner} at {temp:g} C has a step of {max(steps):.2f}%, above the "
                          f"{STEP_AIM_PCT:g}% aim")
-    lines += ["The next table sums up each column: the cutoff at codes 0 and 31, the code nearest "
+    lines += [f"The next table sums up each column: the cutoff at codes 0 and {codes[-1]}, the code nearest "
               "1 MHz, the step from one code to the next, and whether the cutoff rises with every "
               "code.", ""]
-    lines += table(["Column", "Code 0 (MHz)", "Code 31 (MHz)", "Nearest 1 MHz", "Step (%)",
+    lines += table(["Column", "Code 0 (MHz)", f"Code {codes[-1]} (MHz)", "Nearest 1 MHz", "Step (%)",
                     "Monotonic"], summary)
     lines += (["The columns miss as listed below.", ""] + [f"- {note}" for note in notes] + [""]
               if notes else
@@ -232,11 +233,11 @@ def code_section(rows):
                      shown(None if fc_model is None else fc_model / 1e6, 4), shown(error, 2)])
     if body:
         lines += ["The next table checks the model against the transistor filter (extracted core) "
-                  "at codes 0, 16 and 31.", ""]
+                  f"at codes {', '.join(str(code) for code in sorted({row['code'] for row in checks}))}.", ""]
         lines += table(["Corner", "Temp (C)", "Code", "Transistors (MHz)", "Model (MHz)",
                         "Error (%)"], body)
         lines += [f"The largest error is {worst:.2f}%, against the 2% of the specification's "
-                  "model row, which is judged at code 16.", ""]
+                  f"model row, which is judged at code {MID_CODE}.", ""]
     return lines
 
 

@@ -52,7 +52,7 @@ class ModelError(Exception):
 # Operating point of the transistor filter
 # --------------------------------------------------------------------------------------------------
 
-def operating_point(header, netlist, folder, code=16):
+def operating_point(header, netlist, folder, code=kit.MID_CODE):
     """Nodes of the filter, its tuning and its bias at a trim code, from the transistors."""
     control = ["op"]
     for node in NODES:
@@ -111,7 +111,7 @@ def block_decks(header, blocks, subckt, pins, bias):
         for pin, value in (("p", vinp), ("n", vinn), ("o", vout)):
             ac = " ac 1" if pin == drive else ""
             lines.append(f"V{pin.upper()}{name.upper()}   {pin}{name}   0 dc {value:.6f}{ac}")
-        lines.append(f"X{name.upper()}    p{name} n{name} o{name} vb vbc vcp vdd 0 {subckt}")
+        lines.append(f"X{name.upper()}    p{name} n{name} o{name} vb vbc vcp 0 vdd 0 {subckt}")
         return lines
 
     def deck(lines, control):
@@ -324,7 +324,7 @@ def model_core(terms, capacitors):
     """The core with model OTAs in place of G1 and G2, and its capacitors as drawn."""
     lines = [model_card("echtra_g1_model", terms["g1"]),
              model_card("echtra_g2_model", terms["g2"]),
-             ".subckt echtra_core_model vin v1 vo vb vbc vcp vdd vss",
+             ".subckt echtra_core_model vin v1 vo vb vbc vcp pd vdd vss",
              "NG1 vin vo v1 echtra_g1_model",
              "NG2 v1  vo vo echtra_g2_model"]
     lines += capacitors
@@ -346,12 +346,12 @@ def swap_core(text, core, osdi=OSDI):
     return text.replace(".control", core.rstrip() + "\n\n.control", 1)
 
 
-def model_deck(bench_path, header, netlist, core, code=16, osdi=OSDI):
+def model_deck(bench_path, header, netlist, core, code=kit.MID_CODE, osdi=OSDI):
     """A transistor bench with the model core in place of echtra_core."""
     return swap_core(kit.bench_deck(bench_path, header, netlist, code), core, osdi)
 
 
-def filter_terms(header, netlist, folder, code=16):
+def filter_terms(header, netlist, folder, code=kit.MID_CODE):
     """Operating point and both OTAs' terms at a code; the model core's text."""
     folder = Path(folder)
     point = operating_point(header, netlist, folder / "op", code)
@@ -368,7 +368,7 @@ def filter_terms(header, netlist, folder, code=16):
 AC_BENCH = ROOT / "benches" / "ac.sp"
 
 
-def model_ac(header, netlist, folder, code=16):
+def model_ac(header, netlist, folder, code=kit.MID_CODE):
     """Operating point, OTA terms and ac figures of the model filter at a code."""
     folder = Path(folder)
     point, terms, core = filter_terms(header, netlist, folder / "blocks", code)
@@ -377,7 +377,7 @@ def model_ac(header, netlist, folder, code=16):
     return point, terms, figures
 
 
-def transistor_ac(header, netlist, folder, code=16):
+def transistor_ac(header, netlist, folder, code=kit.MID_CODE):
     """ac figures of the transistor filter at a code, from the same bench."""
     return kit.run_bench(kit.bench_deck(AC_BENCH, header, netlist, code), folder, post="ac")
 

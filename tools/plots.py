@@ -42,7 +42,7 @@ def save(figure, path):
 # --------------------------------------------------------------------------------------------------
 
 def response(runs, out):
-    """|vout/vin| at code 16 at each corner, from the sign-off run's ac records."""
+    """|vout/vin| at the untrimmed code at each corner, from the sign-off run's ac records."""
     figure, axes = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
         path = Path(runs) / corner / "ac.dat"
@@ -56,7 +56,7 @@ def response(runs, out):
     axes.set_ylim(-60, 5)
     axes.set_xlabel("Frequency (Hz)")
     axes.set_ylabel("Gain (dB)")
-    axes.set_title("Response at code 16, extracted core")
+    axes.set_title("Response at code 32, extracted core")
     axes.grid(True, which="both", linewidth=0.3)
     axes.legend()
     save(figure, out)

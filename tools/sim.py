@@ -35,7 +35,7 @@ def bench_figures(bench):
 
 def main():
     results = {bench: bench_figures(bench) for bench in sorted({row[0] for row in FIGURES})}
-    print("ECHTRA at tt, 1.8 V, 27 C, code 16 (extracted core, tuning block and buffer schematic)")
+    print("ECHTRA at tt, 1.8 V, 27 C, code 32 (extracted core, tuning block and buffer schematic)")
     for bench, name, label, unit, scale in FIGURES:
         if name not in results[bench]:
             raise SystemExit(f"sim.py: bench {bench} printed no {name}")

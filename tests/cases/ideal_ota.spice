@@ -4,7 +4,7 @@
 * Ports as the core's OTAs. Each path is a chain of unit-gain poles: the element's at 200 MHz,
 * and on the inp path a mirror's at 20 MHz.
 
-.subckt ideal_ota inp inn out vb vbc vcp vdd vss
+.subckt ideal_ota inp inn out vb vbc vcp pd vdd vss
 
 * inp path, 40 uS
 GEP   0    ep   inp  0    40u
