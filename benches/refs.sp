@@ -29,6 +29,8 @@ VIN   src   0 pwl(0 0 1u 1.0)
 .control
 save i(VDD) i(VREF)
 
+* alterparam takes effect at the next reset
+
 * supply current: vdd and vref together, over the last 20 us of 100 us
 tran 10n 100u 0 50n
 let supply = -i(VDD) - i(VREF)
@@ -36,17 +38,17 @@ meas tran normal_a avg supply from=80u to=100u
 let i_normal_ua = 1e6*normal_a
 print i_normal_ua
 
-reset
 alterparam vref_on = 0
+reset
 tran 10n 100u 0 50n
 let supply = -i(VDD) - i(VREF)
 meas tran vref_missing_a avg supply from=80u to=100u
 let i_vref_missing_ua = 1e6*vref_missing_a
 print i_vref_missing_ua
 
-reset
 alterparam vref_on = 1
 alterparam iref_on = 0
+reset
 tran 10n 100u 0 50n
 let supply = -i(VDD) - i(VREF)
 meas tran iref_missing_a avg supply from=80u to=100u
@@ -54,9 +56,9 @@ let i_iref_missing_ua = 1e6*iref_missing_a
 print i_iref_missing_ua
 
 * vref 50 us after the supply: the current before it arrives, and after
-reset
 alterparam iref_on = 1
 alterparam vref_delay = 50e-6
+reset
 tran 10n 100u 0 50n
 let supply = -i(VDD) - i(VREF)
 meas tran vref_late_a avg supply from=40u to=50u

@@ -7,17 +7,18 @@
 * --------------------------------------------------------------------------------------------------
 * First stage
 * --------------------------------------------------------------------------------------------------
-* 1.25 uA a side in moderate inversion, 0.25 uA a square (nfet_01v8_lvt, L 4): gm near 22 uS puts
-* the loop's crossover near 0.5 MHz with the 10 pF Miller capacitor, and its VGS stays low enough
-* that the tail keeps its margin with the input common mode at rmir, 0.73 V at ss and code 63
-XM1A  d1   inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-XM1B  d1   inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-XM2A  o1   inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-XM2B  o1   inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+* 1.25 uA a side in moderate inversion, 0.06 uA a square (nfet_01v8_lvt, L 8): gm near 22 uS puts
+* the loop's crossover near 0.4 MHz with the 10 pF Miller capacitor, and its VGS stays low enough
+* that the tail keeps its margin with the input common mode at rmir, lowest at ss and code 63.
+* 160 um2 a side and the 64 um2 loads hold the offset, which Rx turns into a G error, near 0.5 mV.
+XM1A  d1   inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+XM1B  d1   inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+XM2A  o1   inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+XM2B  o1   inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 
-* 5 uA a square (pfet_01v8_lvt, L 8); in strong inversion the load adds little offset
-XM3   d1   d1   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-XM4   o1   d1   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* 5 uA a square (pfet_01v8_lvt, L 16); in strong inversion the load adds little offset
+XM3   d1   d1   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XM4   o1   d1   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
 * one vbl unit, 2.5 uA
 XMT   tail vbl  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1

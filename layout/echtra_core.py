@@ -24,7 +24,7 @@ OUTPUT = ROOT / "build" / "gds" / "echtra_core.gds"
 
 SIZES = {
     #  entry                 w       l      fingers
-    "input":             {"w": 2.4,  "l": 2.4, "fingers": 2},   # element M1 of both OTAs
+    "input":             {"w": 2.64, "l": 2.4, "fingers": 2},   # element M1 of both OTAs
     "cascode":           {"w": 64.0, "l": 1.4, "fingers": 4},   # element M2
     "upper":             {"w": 20.0, "l": 0.5, "fingers": 4},   # element M3
     "clamp":             {"w": 2.0,  "l": 1.0, "fingers": 2},   # M8, power-down pull-down, A and B
