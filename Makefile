@@ -12,7 +12,7 @@ CORE_GDS := build/gds/echtra_core.gds
 OSDI     := build/model/echtra_ota.osdi
 
 .PHONY: all venv gmid layout model divider check-divider sim test pytest signoff crossings mismatch convergence \
-        probe records plots clean
+        margins cmwindow probe records plots clean
 
 # signoff runs the benches' post steps with python3 from PATH, so the venv leads it
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -86,6 +86,16 @@ crossings: all
 # 60 seeds at tt and 20 at ss and ff, ac and tran; writes doc/mismatch.rst
 mismatch: all
 	$(PYTHON) tools/mismatch.py
+
+# every device's VDS over its vdsat at vin 0.8, 1.0 and 1.2 V DC, at the corners and crossings;
+# writes doc/margins.rst
+margins: all
+	$(PYTHON) tools/margins.py
+
+# cutoff, gain, Q and HD3 against the input's DC level, and the window where every row holds;
+# writes doc/common_mode.rst
+cmwindow: all
+	$(PYTHON) tools/cmwindow.py
 
 # every transient bench by method and step at tt, ss and ff; writes doc/convergence.rst
 convergence: all

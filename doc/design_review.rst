@@ -3,11 +3,12 @@ ECHTRA design review
 =====================
 
 The plan was reviewed before design work, again by reading the plan and the specification, then
-after the first cut, before the corner and layout work, and once more when the tuning loop was
-redesigned. Each finding is listed below with its failing case, severity, the fix or the reason
-for none, and the test or run that covers it. Rows, benches and runs are named as in
-signoff/echtra.toml and the Makefile. Sections 1 and 2 give figures of the first cut (schematic).
-Sections 3 to 5 give figures of the present design, each naming its run.
+after the first cut, before the corner and layout work, when the tuning loop was redesigned, after
+the landed design, and before the bias, reference and trim work. Each finding is listed below
+with its failing case, severity, the fix or the reason for none, and the test or run that covers
+it. Rows, benches and runs are named as in signoff/echtra.toml and the Makefile. Sections 1 and 2
+give figures of the first cut (schematic). Sections 3 to 5 give figures of the design of their
+time, each naming its run. Sections 6 to 8 give figures of the present design.
 
 1 First review
 ==============
@@ -313,3 +314,182 @@ listed below.
      - No fix. The code-end rows judge start-up (settle_us) only, and the function row runs at
        code 16.
      - startup_code_ends.
+
+6 Review of the landed design
+=============================
+
+The landed design was reviewed by reading its netlists, by operating points of the whole IP at
+vin of 0.8, 1.0 and 1.2 V DC at each corner, by a run with vref missing, and by runs outside CI.
+The findings on bias, references and trim are listed below with the present design's figures.
+The findings on the layout and the model are taken up with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - CR1
+     - The op-amp's tail was in triode at every corner: Vds 0.116 V against a vdsat of 0.211 V at
+       tt and 0.033 V against 0.168 V at ss, so its current moved 22% per 0.1 V of supply.
+     - serious
+     - Input pair in moderate inversion (2 x 10/8 a side at 1.25 uA) and the tail a low-vdsat unit
+       from vbl. The tail keeps at least 50 mV at every condition and at codes 0 and 63.
+     - make margins (doc/margins.rst); stability_code_ends: 52.8 degrees at ss and code 0 (loop
+       bench, schematic).
+   * - CR2
+     - One vcp biased three mirror densities; G2's lower mirror devices were 48 mV (tt) and 93 mV
+       (ff) out of saturation at vin = 1.2 V DC.
+     - serious
+     - Every cascode at 0.25 uA a square and every lower device near 1 uA a square. vcp follows the
+       threshold as 0.39 of a diode's VSG. Every device stays saturated; at ff and 85 C with vin at
+       0.8 or 1.2 V DC the lower devices and diode-side cascodes keep 4 to 12 mV, listed with the
+       reason.
+     - make margins (doc/margins.rst, schematic, seven conditions); doc/failures.rst 4.4.
+   * - CR3
+     - Triode margin 0.113 V at code 16 and 0.058 V at code 30 at ss, 85 C, 1.7 V and the input
+       trough.
+     - serious
+     - See RV1. At code 32 the margin is 112 mV at ss, 85 C, 1.7 V and 0.8 V in (M1 at W/L 1.1,
+       doc/failures.rst 4.6).
+     - make margins, section 3; hd3_high_code.
+   * - CR4
+     - With vref at 0 V and iref present the iref pin rose to vdd and the IP drew 1.2 mA.
+     - serious
+     - iref feeds a self-cascoded diode that needs no other bias, and every bias comes from it. A
+       vref detector holds vb at vss until vref is present; see RV4.
+     - vref_missing, iref_missing and vref_late rows (refs bench): 0.34 to 0.37, 0.019 to 0.020 and
+       0.31 to 0.37 of the normal current.
+   * - CR5
+     - Three sizing comments disagreed with their devices, and the 13 kOhm buffer load set the gain
+       by a resistor's absolute value and swung the follower's current about 25%.
+     - minor
+     - Comments corrected. The load is gone: the follower runs on a 40 uA sink, and the gain is set
+       by G1's mirror ratio (k = 0.97).
+     - gain_10k (-0.50 to -0.61 dB extracted); the margin bench's follower_swing_pct (2.7 to 3.6%
+       at the crossings).
+   * - HO1
+     - The cutoff moved 11% (tt) and 14% (ss) per 100 mV of input common mode.
+     - serious
+     - vcmo pin added. The sensitivity is -10.8% (tt) and -13.0% (ss); three attempts to lower it
+       are recorded in doc/failures.rst 4.8. A replica centred on the input's own level would
+       remove it and needs a change of the architecture.
+     - make cmwindow (doc/common_mode.rst).
+   * - HO2
+     - Under mismatch 7 of 20 ss samples read below 0.85 MHz and 13 of 20 ff samples above 1.15
+       MHz; the trim reached 2.1 sigma below the ss mean.
+     - serious
+     - Six-bit trim, code 32 untrimmed. The cutoff sigma is 3.68% at ss; a part 3 sigma below the
+       ss mean needs code 48 of 63.
+     - cutoff_trimmed_mismatch (ten samples at ss and ff); make mismatch.
+
+7 Review of the revised plan for bias, references and trim
+==========================================================
+
+One fresh reviewer tried to break the revised plan by reading, before it was filed. The
+findings are listed below with the present design's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV1
+     - A 0.1 V triode margin at the code that a 3-sigma ss part needs would take M1 1.31 times
+       wider and cost 2.4 to 4.8 dB of HD3 at ss and -40 C.
+     - serious
+     - The 0.1 V is held at code 32 only. At code 48, the code that a 3-sigma ss part needs, HD3 at
+       85 C reads -51.7 dBc at ss.
+     - hd3_high_code (tran bench at code 48 and 85 C); make margins.
+   * - RV2
+     - In power-down vo kept 1.0 V on C2 while vout was pulled to vss, so the follower would draw
+       milliamps.
+     - serious
+     - pd pulls v1 and vo to vss in each OTA, and vout to vss in the buffer.
+     - pd_current_typical and pd_current: 0.07 to 0.15 uA (pd bench).
+   * - RV3
+     - A wake-up row on the replica's Vds1 would fail once the tuning block is extracted.
+     - serious
+     - Wake-up is read on vb and vo, nets between blocks.
+     - wake_up and wake_up_vo: 6.6 to 7.7 us.
+   * - RV4
+     - With vref missing the op-amp drives vb to the rail and the core's current about doubles.
+     - serious
+     - hold (vref or iref missing, or pd) pulls vb to vss and sets the op-amp's first stage output
+       to a diode at its own level, so nothing fights the clamp.
+     - vref_missing and vref_late rows.
+   * - RV5
+     - The gain sigma at ss was 0.20 dB and one sample read -1.03 dB.
+     - serious
+     - M2 twice its area, G1's mirror 1.44 times, a four-element replica. The gain sigma is 0.177
+       dB at ss; the 0.15 dB aim is missed, for the reason in doc/failures.rst 4.7.
+     - make mismatch.
+   * - RV6
+     - The buffer's leaf schematic held an ideal capacitor for the p-well junction, which LVS
+       fails.
+     - serious
+     - The capacitance (66 fF) stands as CPWDN in echtra_wires in ip/echtra.spice, beside the wire
+       loads.
+     - The buffer's schematic holds kit devices only; the check against its extraction comes with
+       the buffer's drawing.
+
+8 Review of the circuit plan for bias, references and trim
+==========================================================
+
+Before any simulation, the circuit plan was given to one fresh reviewer with the specification
+only. The reviewer worked by hand calculation and single-device and single-element runs of the
+kit, and did not simulate the circuit. Loop stability through X, the transient rows and the
+layout were not checked. The findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RB1
+     - The detector pull-up, a pfet_01v8 0.42/40, has no model, and a 0.42/16 draws 0.68 uA at tt;
+       two of them would draw 1.37 uA in power-down.
+     - serious
+     - Each pull-up is two 0.42/16 in series under a pfet_01v8 switch that pd opens.
+     - pd_current_typical: 0.072 uA at tt.
+   * - RB2
+     - The planned untrimmed spread (0.864 to 1.154 MHz) ended above 1.15 MHz at ff.
+     - serious
+     - dV at code 32 set from the extracted corners, 0.2309 V: 0.861 to 1.137 MHz.
+     - cutoff_untrimmed at ss and ff.
+   * - RB3
+     - With vbc = vb + 5 uA x 30 kOhm, M2 kept only 1 to 41 mV over vdsat, and left saturation at
+       ff and 85 C.
+     - minor
+     - 5 uA x 56 kOhm.
+     - make margins: M2 keeps at least 50 mV at every condition.
+   * - RB4
+     - Wake-up at ss would take 7 to 10 us, because hold leaves o1 at vdd and the tail must slew 15
+       pC through the Miller capacitor.
+     - serious
+     - hold sets o1 to pbias, a diode at the output stage's density. That holds while iref is
+       present; in power-down pbias is off too, so wake-up still slews from vdd (doc/failures.rst
+       5.5).
+     - wake_up and wake_up_vo: 6.6 to 7.7 us.
+   * - RB5
+     - The gain budget left out the lower level on vo: with k = 0.96 the nominal gain was -0.66 dB.
+     - minor
+     - k = 0.97.
+     - gain_10k: -0.50 to -0.61 dB (extracted).
+   * - RB6
+     - A vref detector on the 5/6 tap released hold at vref of 0.64 to 0.80 V, before the replica
+       can carry Iref'.
+     - minor
+     - The detector sits on the 4/6 tap of the vcmo string.
+     - vref_late row; late bench.

@@ -37,8 +37,10 @@ X first returned through Rx (20 kOhm) to the trim divider's vcm tap, whose sourc
 about 330 kOhm. An error current at X then moved vp and vn unequally, so dV grew as X fell and
 the replica's difference current grew with it. That path had a gain above one, and the loop gain
 measured at 100 Hz came out at -5470 (positive feedback), although the operating point looked
-right. X now returns to a separate 5/6 divider from vref (six 50 kOhm units, 4 uA), and the
-op-amp compares X with that node. The loop then measured 73 degrees of phase margin at tt.
+right. X was then returned to a separate 5/6 divider from vref (six 50 kOhm units, 4 uA), and the
+op-amp compared X with that node. The loop then measured 73 degrees of phase margin at tt. In
+the corner work X moved to the replica mirror's diode node (2.4), and that divider now serves
+only the common-mode output vcmo.
 
 1.5 Whole-circuit DC sweep in the tran bench
 --------------------------------------------
@@ -224,61 +226,190 @@ and ``make probe`` takes each OTA's G from the model bench's block runs at the l
 which work on the extracted core. The margin bench still reads the core's inner nodes and runs
 with --schematic.
 
-4 Open items
+4 Failures met in the bias, reference and trim work
+===================================================
+
+Each entry gives what failed, its cause and the fix. Figures are from the schematic at code 32
+unless an entry says extracted, from development runs of the benches named.
+
+4.1 Low-side bias line with no source
+-------------------------------------
+
+The first cut of the low-vdsat bias line vbl hung four self-cascoded copies of iref, which sink
+current, on four NMOS diodes, which sink current too. vbl sat at 0 V, so the op-amp's tail was
+off and vb rose to the rail. vbl is now fed by two PMOS copies of pbias.
+
+4.2 Tuning loop unstable after the op-amp was moved into moderate inversion
+--------------------------------------------------------------------------
+
+The new input pair (1.25 uA a side, about 30 uS) crossed the loop over at 1.1 MHz at tt with
+17 degrees of margin, and below 0 degrees at code 0 (loop bench). Rx went from 60 kOhm to
+20 kOhm, and later to 9 kOhm when the replica went to four elements a side and doubled its gain.
+The pair went from 10/4 to 10/8 to bring its gm back near 22 uS. The loop now keeps 52.8 degrees
+at ss and code 0, its worst case. The op-amp's offset then costs 0.3% of G a millivolt in place
+of 0.1%, so the pair and load were made larger (about 0.5 mV).
+
+4.3 Op-amp output stage with little gain
+----------------------------------------
+
+With its sink made of 2/1 units from vbl, the output stage's gain was 34 and the loop gain at
+100 Hz 37 dB, against 75 dB before. The sink is now twelve self-cascoded units from nbias. The
+loop gain at 100 Hz stayed near 37 dB, because it is set by the replica's small differential
+response at X, not by the op-amp, whose gain is 86 dB; the op-amp's gain, not the loop's, sets
+the static error at X (about 2 nA).
+
+4.4 Cascode bias that followed the wrong corner
+-----------------------------------------------
+
+The landed vcp (a 2/1 diode less 10 uA through 5 kOhm) set the lower mirror devices' VSD to
+0.295 V at ss, 0.33 V at tt and 0.354 V at ff. The room that they need runs the other way,
+because the pfet_01v8_lvt threshold falls from 0.67 V (ss) to 0.25 V (ff), and at ff and vin
+0.8 V the diode-side cascodes of G1 and G2 fell 2 to 12 mV out of saturation. vcp now comes
+from a divider across a diode at about four times the mirrors' density (0.39 of its VSG). Its
+first form loaded the tap with the cascode replica's current, so the VSD followed the resistor
+corner, and at ff, 85 C, 1.9 V with high resistors G2's diode-side cascode fell 21 mV out of
+saturation. The replica is now fed from above by an equal copy, so the tap carries only the
+divider's own current. At ff and 85 C, and vin at 0.8 or 1.2 V DC, the lower device and the
+diode-side cascode still keep only 4 to 12 mV each (doc/margins.rst lists them with the reason).
+
+4.5 Supply-current bench read each case with the previous case's settings
+-------------------------------------------------------------------------
+
+The first refs run gave the same current with vref missing as in normal operation, and the
+vref-late case equal to the iref-missing one. alterparam takes effect at the next reset, and the
+bench called reset before alterparam. The order is now alterparam, then reset.
+
+4.6 Triode margin lost to a narrower input device
+-------------------------------------------------
+
+Taking M1 from 2 x 2/4 to 2 x 1.2/2.4, for Q (4.8), cut the triode margin at ss, 85 C, 1.7 V
+and the 0.8 V input trough from 102 to 91 mV, below the 0.1 V aim, because the narrower device's
+threshold is higher. M1 is now 2 x 1.32/2.4 (W/L 1.1). Vds1 falls about 9%, the margin reads
+112 mV, and HD3 at ss moves from -47.6 to -47.0 dBc.
+
+4.7 Mismatch against Q's spread
+-------------------------------
+
+The aims were a cutoff sigma of at most 3% at ss and 2% at tt, and a 10 kHz gain sigma of at
+most 0.15 dB at ss. A sensitivity budget at ss (each device's cutoff sensitivity to its own
+threshold, from the ac bench with delvto, times its Pelgrom sigma, from 100 fixed-seed samples
+of the device alone) matched the fixed-seed records within 6 to 9%. It showed that G2's mirror,
+not the element's cascode M2, is the largest term (2.1% a device at 20/1), and that every mirror
+error is multiplied by the element's common-mode sensitivity: a ratio error moves the DC level
+of the element under it, and its g follows that level by 13% per 100 mV at ss. G2's mirror sits
+in the filter's loop, and its pole, M2's source node and M1's gate-drain zero add excess phase
+that raises Q by about 0.1. Q then moves with the cutoff, so with the MIM corner, by 3% per 24%
+of f0, and with temperature. Every gain in matching costs Q spread, and Q must stay within 0.69
+to 0.73 at the three corners after extraction. Three attempts were made (40 fixed seeds at ss
+and tt, ac bench, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Sizes (G1 mirror, G2 mirror, M2, M1, replica)
+     - Cutoff sigma ss / tt
+     - Gain sigma ss
+     - Q spread tt to ff
+   * - 1
+     - 56/2.8, 40/2, 4 x 22.5/2, 2 x 2/4, two a side
+     - 3.00% / 2.14%
+     - 0.131 dB
+     - 0.046 (misses the 0.04 window)
+   * - 2
+     - 40/2, 28/1.4, 4 x 16/1.4, 2 x 2/4, two a side
+     - 4.06% / 2.72%
+     - 0.188 dB
+     - 0.031
+   * - 3
+     - 48/2.4, 34/1.7, 4 x 16/1.4, 2 x 1.2/2.4, four a side, larger op-amp
+     - 3.31% / 2.12%
+     - 0.159 dB
+     - 0.033
+
+The design takes attempt 3 with M1 at 1.32/2.4 (4.6). The mismatch record (doc/mismatch.rst,
+60 seeds at tt and 20 at ss and ff) gives 2.17% at tt, 3.68% at ss and 1.63% at ff, and a gain
+sigma of 0.108 dB at tt and 0.177 dB at ss. All three aims are missed, by 9%, 23% and 18%. The
+trim covers them: a part 3 sigma below the ss mean needs code 48 of 63 (hd3_high_code), and the
+trim search with ten samples at ss and ff lands within 0.993 to 1.008 MHz
+(cutoff_trimmed_mismatch). A smaller common-mode sensitivity (4.8) would cut the mirror terms
+at their root.
+
+4.8 Cutoff against the input common mode
+----------------------------------------
+
+The cutoff moves -10.8% (tt) and -13.0% (ss) per 100 mV of input level (ac bench, levels 50 mV
+either side of 1.0 V). On one element with vb fixed at ss and -40 C, about 6% of it is Vds1
+falling as M2's VGS follows the element's current, 2 to 4% M1's mobility, and the rest the
+loading of M2's source by M1's output conductance. Three attempts were made.
+
+- M2 twice as wide, deeper in weak inversion: -10.2% and -12.4%. M2 is already near weak
+  inversion at ss, where its VGS moves with n*UT*ln(I) whatever its width.
+- A regulated cascode (an amplifier holding each element's Vds1) would remove the first and
+  third parts. The twelve amplifiers would have to settle well beyond 100 MHz to add less excess
+  phase than Q can take (4.7), which needs tens of microamperes each. It was not built.
+- A replica centred on the input's own level: an ideal level shift of vp and vn by the input's
+  offset from 1.0 V (a voltage source in a copy of the tuning block, not a circuit) brings the
+  sensitivity to -0.03% (tt) and +0.15% (ss). A circuit for it needs the divider's taps to float
+  on a buffered copy of the filter's output level, with dV set by a copy of vref/R through a
+  matched string; vp at code 0 already sits 8 mV below vref, so the shift cannot come from the
+  string's ends. This is a change of the architecture and was not built; it is the way to bring
+  the sensitivity below 5% per 100 mV.
+
+The vcmo pin gives the stage before the level that the replica uses, and doc/common_mode.rst
+gives the window over which each row holds.
+
+5 Open items
 ============
 
-The items below are met rows with little margin, or targets of the design that are not met.
-None of them is a row of the specification that fails.
+The items below are met rows with little margin, or aims of the design that are not met. None of
+them is a row of the specification that fails. Figures marked extracted are from the sign-off
+netlist (extracted core, tuning block and buffer from their schematics).
 
-4.1 Q and the untrimmed cutoff follow the MIM corner
+5.1 Q and the untrimmed cutoff follow the MIM corner
 ----------------------------------------------------
 
-Q at vo moves 5.2% over the corners after extraction (0.693 at ss, 0.729 at ff), against a window
-of 5.6%, so the own row is met with 0.003 and 0.001 to spare. About three quarters of the
-movement follows the MIM corner, because vo carries more fixed capacitance beside its MIM (two
-input gates, the buffer and its wiring) than v1 does, and the rest follows temperature. Q's
-movement adds to the MIM's in the untrimmed cutoff, which reads 0.854 MHz at ss and 1.147 MHz at
-ff (extracted), 0.5% and 0.3% inside the row. Three attempts were made, each measured.
+Q at vo reads 0.694, 0.708 and 0.727 at ss, tt and ff (extracted), so the own row (0.69 to 0.73)
+is met with 0.004 and 0.003 to spare. It moves with the cutoff, and so with the MIM corner,
+because the OTAs' excess phase grows with frequency, and with temperature (4.7). The untrimmed
+cutoff reads 0.861 and 1.137 MHz at ss and ff (extracted), 1.2% and 1.1% inside the row. Earlier
+attempts to narrow Q's spread (G2 with two elements a side and C1 = C2, a 0.13 pF MIM between v1
+and vo, less wiring on vo) moved it by 0.3 to 0.8%. A gate capacitor of about 1 pF on v1 cut it
+most on the schematic, but the specification makes the filter's capacitors cap_mim_m3_1.
 
-- G2 with two elements a side and C1 = C2, which balances the fixed capacitance better, cut the
-  spread only from 4.6% to 3.8% on the schematic, so it was not taken.
-- A 0.13 pF MIM between v1 and vo moved Q down evenly and left the spread as it was.
-- Cutting vo's wiring from 198 fF to 61 fF in the drawing moved Q by 1% and its spread by about
-  0.3%.
+5.2 Mismatch aims
+-----------------
 
-The same fixed share at both nodes would remove most of it. A gate capacitor of about 1 pF on v1
-did so on the schematic (4.3% became 1.6%), but the specification makes the filter's capacitors
-cap_mim_m3_1, so it was not kept.
+The cutoff sigma is 3.68% at ss and 2.17% at tt, and the gain sigma 0.177 dB at ss
+(doc/mismatch.rst), against aims of 3%, 2% and 0.15 dB (4.7). One of the 20 ss samples reads
+-1.07 dB of gain, outside the 0 to -1 dB of the gain row, which is judged with ten samples at tt
+(-0.77 to -0.33 dB in the record).
 
-4.2 Trim range at ss
---------------------
+5.3 Input common-mode sensitivity
+---------------------------------
 
-The mismatch record (doc/mismatch.rst, schematic) gives a cutoff sigma of 2.5% at tt, 2.0% at
-ff and 5.1% at ss. Codes 1 to 30 reach an untrimmed cutoff from 0.777 to 1.307 MHz, which covers
-3 sigma at ff but only 2.1 sigma below the mean at ss (0.870 MHz). A sixth bit, or the untrimmed
-code moved to 13, would reach 3 sigma at ss.
+The cutoff moves 11 to 13% per 100 mV of input level (4.8), so the untrimmed rows hold only
+within a few millivolts of vcmo at the corners, where they have about 1% to spare
+(doc/common_mode.rst).
 
-4.3 Gain sigma
---------------
+5.4 Mirrors at ff and the input's DC extremes
+---------------------------------------------
 
-The same record gives a 10 kHz gain sigma of 0.127 dB at tt, against the 0.12 dB aim, and 0.204
-dB at ss, where 3 sigma about the mean (-0.57 dB) reaches -1.18 and +0.04 dB. One of the 20 ss
-samples reads -1.03 dB. The largest terms are the elements' own mismatch and G1's 40/2 mirror.
-The gain row itself, with ten samples at tt, is met (-0.74 to -0.32 dB, extracted).
+At ff and 85 C with vin held at 0.8 or 1.2 V DC, the lower mirror devices and the diode-side
+cascodes keep 4 to 12 mV over their vdsat (4.4, doc/margins.rst), against the 50 mV aim. Every
+device stays saturated.
 
-4.4 HD3 margin at the hot crossings
------------------------------------
+5.5 Wake-up and loop margin
+---------------------------
 
-HD3 is -42.5 dBc at ss (extracted), -42.1 dBc at ss, 85 C and the trimmed code, and -42.4 dBc at
-the crossing ff, 85 C and 1.7 V (schematic). Each meets the -40 dBc row, but not the aim of 3 dB
-of margin.
+Wake-up from power-down takes 6.6 to 7.7 us against the 10 us row, most of it the Miller
+capacitor's slew from the level that power-down leaves on it, because the tail's 2.5 uA charges
+10 pF. The loop keeps 52.8 degrees at ss and code 0, its worst case, against 45.
 
-4.5 Trim step above 1.6%
+5.6 Trim step above 1.6%
 ------------------------
 
-The model records (doc/records.rst, section 4) give a cutoff step of 1.59% to 1.67% a code over
-every corner and temperature, against the aim of at most 1.6%. The divider's step is 1.6% in
-dV, and the cutoff's step is a little larger at most codes. Its cause was not isolated. Half a
-step, the largest quantisation error of the trim, is 0.84% against the 3% of the trimmed row,
-which every corner meets with its searched code (0.998 to 1.003 MHz, extracted).
-
+The model records of the previous design (doc/records.rst, section 4) gave a cutoff step of 1.59%
+to 1.67% a code, against the aim of at most 1.6%. The records were not made again for the
+present design. Half a step, the largest quantisation error of the trim, is about 0.84% against
+the 3% of the trimmed row, which every corner meets with its searched code.

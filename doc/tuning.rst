@@ -7,20 +7,19 @@ ECHTRA transconductance and tuning
 
 The filter's cutoff is w0 = sqrt(G1n*G2p/(C1*C2)), where G1n is G1's inverting element (under the
 output) and G2p is G2's non-inverting element (under the PMOS mirror's diode). The tuning loop
-sets the transconductance of a replica to Iref'/(2*dV), so the cutoff is absolute only if three
+sets the transconductance of a replica to Iref'/(4*dV), so the cutoff is absolute when three
 things hold at every corner, supply and temperature. Iref' must be a fixed multiple of iref, dV a
-fixed fraction of vref, and every filter element must have the replica's g. The first cut met
-none of the three closely enough. Its G moved -7.3% at ss and +6.0% at ff and 2.6% per 0.1 V of
-supply, and its mismatch sigma in cutoff was 6%.
+fixed fraction of vref, and every filter element must have the replica's g. The design serves
+each of them.
 
-The revised design removes each cause at its root.
-
-- Every element is double-cascoded, so Vds1 no longer follows the element's drain voltage.
-- The replica is built from the filter's own element, two in parallel on each side.
-- Iref' comes through a cascoded NMOS mirror whose lower devices sit at equal drain voltages.
+- Every element is double-cascoded, so Vds1 does not follow the element's drain voltage.
+- The replica is built from the filter's own element, four in parallel on each side.
+- Iref' comes through self-cascoded copies of the iref diode.
 - The op-amp compares X with the replica mirror's diode node, so both sides of that mirror sit
   at the same drain voltage.
-- The replica, the reference mirror and the op-amp are sized for matching.
+- The replica, the reference and the op-amp are sized for matching.
+
+Every bias comes from iref alone. vref feeds only the trim divider and the common-mode output.
 
 2 Element
 =========
@@ -37,72 +36,121 @@ narrow-width effects that the filter sees. The devices are listed in the next ta
      - Gate
      - Role
    * - M1
-     - 2 x 2/4
+     - 2 x 1.32/2.4
      - input
      - triode, g = beta*Vds1
    * - M2
-     - 4 x 11.25/1
+     - 4 x 16/1.4
      - vb (tuned)
      - holds Vds1 = vb - VGS2
    * - M3
      - 4 x 5/0.5
-     - vbc, 1.1 V
+     - vbc = vb + 0.28 V
      - holds the drain of M2 at vbc - VGS3
 
-M3 takes the drain's swing, so Vds1 follows the drain by about (gds/gm)^2 in place of gds2/gm2
-(about 1.5% in the first cut). vbc is 11/12 of vref, from the loop's own divider through a
-200 kOhm and 1 pF low-pass. It keeps M2 about 0.15 V above saturation at ss, 85 C and code 0,
-and M3 saturated down to the 0.8 V trough of a 400 mVpp signal.
+M1's gate-drain capacitance in triode puts a right-half-plane zero at g/Cgd1 (Reed and Geiger,
+section Frequency Response), and its lag raises Q, so M1's area is kept small. M2 is drawn at
+twice the area that its bias needs, because its threshold mismatch over Vds1 is a share of the
+element's g error. vbc tracks vb, a 5 uA copy of pbias across 56 kOhm, so M2's drain sits a fixed
+step above Vds1 at every code and corner, and M3 keeps the rest of the room down to the 0.8 V
+input trough.
 
 3 OTAs
 ======
 
-G1 and G2 each have two elements and a wide-swing cascoded pfet_01v8_lvt mirror. Their mirrors
-differ, because they do different jobs.
+G1 and G2 each have two elements and a wide-swing cascoded pfet_01v8_lvt mirror. Every cascode of
+the IP runs at 0.25 uA a square (80/1 at 20 uA) and every lower mirror device near 1 uA a square,
+so one vcp holds them all. G1's mirror is 48/2.4, and its output device is 3% narrower
+(k = 0.97), which sets the 10 kHz gain near -0.5 dB with the follower's own loss. G2's mirror is
+34/1.7. It sits in the filter's loop, where its pole raises Q, and its ratio error moves v1's DC
+level and with it G2p's g, so its size trades matching against Q's spread (doc/failures.rst 4.7).
+Each OTA pulls its output to vss in power-down.
 
-- G1's mirror sets the 10 kHz gain (g1p/g1n), and sits outside the filter's loop, so its lower
-  devices are 40/2 for matching. Its cascodes are 80/1, near weak inversion, so the diode-side
-  one stays saturated at ff and 85 C, where the pfet_01v8_lvt threshold is 0.23 V.
-- G2's mirror sits inside the loop, where its pole raises Q, so its lower devices are 20/1.
-
-C1:C2 is 17:7 units of 16 um (about 0.52 pF each) plus a 7.8 um trim unit on C2, rather than
-2:1. The OTAs' excess phase and the fixed capacitance at vo (two input gates, the buffer and the
-wiring) raise Q by about 8%, and the trim sets Q after extraction.
+C1:C2 is 17:7 units of 16 um (about 0.52 pF each) plus a 3.4 um trim unit on C2, rather than 2:1.
+The OTAs' excess phase and the fixed capacitance at vo raise Q, and the trim sets Q after
+extraction.
 
 4 Replica and reference
 =======================
 
-The replica has two elements in parallel on each side and one mirror whose lower devices are two
-120/6 devices a side (the OTA's current density). Its non-inverting side is driven at vp = vcm +
-dV/2 and sits under the mirror's diode, and its inverting side is driven at vn = vcm - dV/2 and
-sits under the output X. The replica therefore sources 2*g*dV into X.
+The replica has four elements in parallel on each side and a mirror with four 120/6 lower devices
+and four 80/1 cascodes a side, at the OTAs' densities. Its non-inverting side is driven at
+vp = vcm + dV/2 and sits under the mirror's diode, and its inverting side is driven at
+vn = vcm - dV/2 and sits under the output X. The replica therefore sources 4*g*dV into X.
 
-Iref' is sunk from X by a wide-swing nfet_01v8 mirror from the iref pin, with three reference
-units and six output units of 4/8 under 4/2 cascodes gated by vbc. Iref' is 2*iref = 20 uA, and
-at balance g = Iref'/(2*dV) is about 39 uS at dV = 0.254 V. The exact tt centre is set by dV at
-code 16, which the divider generator takes as DV_MID.
+iref feeds a self-cascoded diode, four units of a 4/8 nfet_01v8 under a 4/2, both gates on the
+pin. It is a diode at every moment, with or without vref. Every copy is the same two-device unit
+with its gates on nbias, which a transmission gate joins to iref. Iref' is fourteen units,
+3.5*iref = 35 uA, and at balance g = Iref'/(4*dV) is about 38 uS at dV = 0.231 V. The exact tt
+centre is set by dV at code 32, which the divider generator takes as DV_MID. The copy's output
+resistance holds Iref' within 1% while X moves from 0.84 V (ss) to 1.33 V (ff).
 
-The op-amp compares the replica mirror's diode node rmir with X, and Rx (60 kOhm) returns X to
+The op-amp compares the replica mirror's diode node rmir with X, and Rx (9 kOhm) returns X to
 rmir. X therefore sits at rmir at every corner and supply, and the replica mirror's two sides see
-the same drain voltage. Referred to vcm instead, X sat 0.35 V below rmir at ff and 1.9 V, and
-the mirror's ratio error of 0.4% became 1.8% in G. The op-amp's input pair is 2/16, its load 4/8
-and its output stage four 8/8 devices, each at the load's current density, so its systematic
-offset stays near 2 mV. The Miller capacitor (about 10 pF) puts the crossover near 0.5 MHz.
+the same drain voltage. The op-amp's input pair, 2 x 10/8 nfet_01v8_lvt a side at 1.25 uA, runs
+in moderate inversion, so its tail keeps its margin with rmir as low as 0.73 V (ss, code 63).
+Its second stage (five 8/8 pfet_01v8_lvt units) runs at the load's density over a sink of twelve
+self-cascoded units, and the Miller capacitor (about 10 pF) puts the crossover at 0.22 to
+0.57 MHz.
 
-5 Trim
+5 Bias
 ======
 
-The taps are geometric at 1.6% a code, so codes 1 to 30 span a ratio of 1.016^29 = 1.585 in
-cutoff with a quantisation of 0.8%. The untrimmed code stays 16. Section 6 gives the spread
-that the trim must cover.
+The bias lines are listed in the next table.
 
-6 Results
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Made by
+     - Feeds
+   * - nbias
+     - iref through a transmission gate that pd opens
+     - every self-cascoded copy
+   * - pbias
+     - two copies into an 8/8 pfet_01v8_lvt diode
+     - vbc's current, vbl, the hold level of the op-amp
+   * - vbl
+     - two pbias copies into four 2/1 nfet_01v8 diodes
+     - the op-amp's tail and the buffer's sink, which sit low
+   * - vbc
+     - a pbias copy into 56 kOhm above vb
+     - every element's upper cascode
+   * - vcp
+     - 0.39 of the VSG of a diode at four times the mirrors' density, less a cascode replica
+     - every PMOS mirror cascode
+
+vcp follows the pfet_01v8_lvt threshold from ss (0.67 V) to ff (0.25 V), which a fixed step does
+not (doc/failures.rst 4.4). The cascode replica hangs from the divider's tap, and an equal current
+from above feeds it, so the tap carries only the divider's current and holds its ratio at every
+resistor corner.
+
+6 Hold and power-down
+=====================
+
+Two detectors pull their nodes low while vref (the 4/6 tap of the vcmo string) and iref (the pin
+itself) are present, each against a weak pull-up of two 0.42/16 pfet_01v8 in series. hold is
+asserted when either is missing or pd is high. hold pulls vb to vss and sets the op-amp's
+first-stage output to pbias, so the output stage is off and nothing fights the clamp. With vref
+missing the replica carries no current, and without hold the op-amp would drive vb to the rail,
+where M2 becomes a switch and M1 saturates.
+
+pd also opens nbias from iref and pulls it to vss, so every copy and every PMOS mirror fed by them
+is off. It opens the foot of the trim divider and of the vcmo string, and pulls v1, vo and vout to
+vss. The iref pin keeps its diode.
+
+7 Trim
+======
+
+The taps are geometric at 1.6% a code over six bits, with code 32 untrimmed, so codes 0 to 63
+span 1.016^63 = 2.72 in dV. dV is 0.384 V at code 0, which keeps vp 8 mV below vref, 0.231 V at
+code 32 and 0.141 V at code 63.
+
+8 Results
 =========
 
-The figures below are from the schematic at code 16, each corner at its own supply and
-temperature, from the probe bench as it stood then, when it also probed the core's devices.
-``make probe`` now takes each OTA's G from the model bench's block runs instead, which work on
-the extracted core.
+The figures below are from the probe bench on the sign-off netlist (extracted core, tuning block
+schematic), each corner at its own supply and temperature, code 32.
 
 .. list-table::
    :header-rows: 1
@@ -112,26 +160,25 @@ the extracted core.
      - tt
      - ff
    * - replica g (uS)
-     - 39.19
-     - 39.27
-     - 39.33
-   * - G1's elements, p and n (uS)
-     - 39.23, 39.26
-     - 39.36, 39.34
-     - 39.42, 39.35
+     - 37.84
+     - 38.13
+     - 38.33
    * - Iref' (uA)
-     - 20.000
-     - 20.002
-     - 20.004
+     - 35.03
+     - 35.22
+     - 35.35
    * - op-amp offset, X less rmir (mV)
-     - -1.8
-     - -1.1
-     - -0.6
-   * - Vds1 of G1's elements (V)
-     - 0.128
-     - 0.183
-     - 0.236
+     - -0.081
+     - -0.030
+     - 0.014
+   * - Vds1 of the replica (V)
+     - 0.113
+     - 0.159
+     - 0.202
+   * - vb (V)
+     - 0.691
+     - 0.687
+     - 0.689
 
-Over 1.7 to 1.9 V, G1's element moves 0.2% at ss and tt and 0.4% at ff. The mismatch record
-(``make mismatch``, doc/mismatch.rst) gives a cutoff sigma of 2.5% and a 10 kHz gain sigma of
-0.13 dB at tt. doc/failures.rst, section 4, lists what this leaves open at ss.
+The mismatch record (``make mismatch``, doc/mismatch.rst) gives a cutoff sigma of 2.17% and a
+10 kHz gain sigma of 0.108 dB at tt. doc/failures.rst, section 5, lists what this leaves open.

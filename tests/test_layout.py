@@ -83,6 +83,7 @@ def test_only_the_top_cell_holds_labels(tmp_path):
     ("layout_narrow_finger.toml", "upper: a finger of w / fingers = 0.3 um is narrower than 0.42 um"),
     ("layout_prime_total.toml", "C1 + C2 = 23 units fill no array"),
     ("layout_wide_trim.toml", "c2_trim: w = 18.0 um must not exceed the unit's 16.0 um"),
+    ("layout_wide_b.toml", "g1_mirror: w_b must be a positive number no larger than w = 48.0"),
 ])
 def test_bad_size_entry_fails_with_a_clear_error(tmp_path, case, words):
     done, out = draw(tmp_path, "--sizes", str(CASES / case))

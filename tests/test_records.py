@@ -62,6 +62,8 @@ def test_agreement_by_unit():
     assert not convergence.agree("hd3_dbc", -45.4, -45.0)
     assert convergence.agree("power_mw", 0.5, 0.504) and not convergence.agree("power_mw", 0.5, 0.51)
     assert convergence.agree("settle_us", 1.0, 1.15) and not convergence.agree("settle_us", 10.0, 11.5)
+    assert convergence.agree("i_pd_ua", 0.1, 0.115) and not convergence.agree("i_pd_ua", 1.0, 1.06)
+    assert not convergence.agree("i_pd_ua", 1.06, 1.0)
 
 
 def test_largest_peak_finds_a_mode_but_not_a_feedthrough():
@@ -83,7 +85,8 @@ def test_alternation_of_a_step_by_step_ring(tmp_path):
     ring = clean + 1e-4 * (-1) ** np.arange(time.size)
     for folder, signal in (("trap", ring), ("gear", clean)):
         (tmp_path / folder).mkdir()
-        np.savetxt(tmp_path / folder / "tran.dat", np.column_stack([time, signal]), fmt="%.12e")
+        np.savetxt(tmp_path / folder / "tran.dat", np.column_stack([time, signal, time, clean]),
+                   fmt="%.12e")
     share, peak = convergence.alternation(tmp_path / "trap", tmp_path / "gear", "tran.dat", "vout")
     assert share > 0.95 and peak == pytest.approx(1e-4, rel=0.05)
 

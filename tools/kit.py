@@ -153,6 +153,21 @@ def bench_deck(deck_path, header, netlist, code=None):
     return header.rstrip() + "\n" + body.partition("\n")[2]
 
 
+def schematic_netlist(folder):
+    """A netlist file of the top level's blocks from their schematics in ip/, as signoff's holds
+    them; the fixture's include of ip/echtra.spice then adds the top level and wire loads."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    top = ROOT / "ip" / "echtra.spice"
+    lines = [f".include {(top.parent / line.split()[1]).resolve()}"
+             for line in top.read_text().splitlines() if re.match(r"(?i)^\.include\s", line)]
+    if not lines:
+        raise KitError(f"{top} includes no block")
+    path = folder / "blocks.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 def fixture_deck(header, netlist, source, control, code=MID_CODE):
     """ECHTRA in its bench fixture with steady supplies, a source line and control lines."""
     lines = [bench_deck(ROOT / "benches" / "fixture.spice", header, netlist, code).rstrip(),

@@ -167,16 +167,6 @@ def exception(cell, instance, condition, level):
 # Runs
 # --------------------------------------------------------------------------------------------------
 
-def blocks(folder):
-    """A netlist of the top level's blocks, as the sign-off netlist would hold them."""
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "blocks.spice"
-    lines = [f".include {(TOP_FILE.parent / line.split()[1]).resolve()}"
-             for line in joined_lines(TOP_FILE) if line.lower().startswith(".include")]
-    path.write_text("\n".join(lines) + "\n")
-    return path
-
-
 def deck(condition, level, code, listed, netlist):
     process, temp, vdd, res, cap = CONDITIONS[condition]
     header = kit.header(process=process, temp=temp, vdd=vdd, res=res, cap=cap)
@@ -208,9 +198,9 @@ def parse(log, listed):
     return result
 
 
-def run_point(condition, level, code, listed, out):
+def run_point(condition, level, code, listed, netlist, out):
     folder = out / condition / f"vin_{level:g}_code_{code}"
-    log = kit.run(deck(condition, level, code, listed, blocks(out)), folder, name="op")
+    log = kit.run(deck(condition, level, code, listed, netlist), folder, name="op")
     return condition, level, code, parse(log, listed)
 
 
@@ -334,14 +324,15 @@ def main(argv=None):
 
     try:
         listed = devices()
-    except MarginError as error:
+        netlist = kit.schematic_netlist(args.out)
+    except (MarginError, kit.KitError) as error:
         print(f"margins.py: {error}", file=sys.stderr)
         return 1
     jobs = [(condition, level, CODE) for condition in conditions for level in INPUTS]
     jobs += [(condition, 1.0, code) for condition in conditions for code in CODE_ENDS]
     points, failures = {}, []
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = {pool.submit(run_point, *job, listed, args.out): job for job in jobs}
+        futures = {pool.submit(run_point, *job, listed, netlist, args.out): job for job in jobs}
         for future, job in futures.items():
             try:
                 condition, level, code, result = future.result()
