@@ -8,10 +8,10 @@ ECHTRA crossing runs
 The crossings below pair the ends of the specification's ranges in ways that the three
 sign-off corners do not. They run outside CI with ``make crossings`` (tools/crossings.py), which
 builds each deck from the kit's model files and the schematic netlists in ip/. Each crossing
-runs every bench of the project at code 16 (ac, tran, noise, function, late, loop, probe and
+runs every bench of the project at code 32 (ac, tran, noise, function, late, loop, probe and
 margin). The trim search is not run there, because it trims at 27 C and 1.8 V by definition.
 Every figure below is from the schematic, in the crossing run of the present design
-(``make crossings``).
+(``make crossings`` on commit bee19b1).
 
 The next table gives the crossings and their settings.
 
@@ -48,7 +48,7 @@ The next table gives the crossings and their settings.
 =========
 
 The ac, tran and noise results are listed in the next table. The triode margin is VGS - VT - Vds1
-of G2's non-inverting input device at the input trough, the least of the four. Noise is at the
+of the least of the four input devices at the input trough (margin bench). Noise is at the
 crossing's own temperature.
 
 .. list-table::
@@ -59,44 +59,49 @@ crossing's own temperature.
      - Q
      - Gain (dB)
      - HD3 (dBc)
+     - HD2 (dBc)
      - Vds1 (V)
      - Triode margin (V)
      - Noise (uVrms)
    * - ss_hot_low
-     - 0.874
-     - 0.699
-     - -0.55
-     - -43.3
-     - 0.270
-     - 0.113
-     - 139.6
+     - 0.877
+     - 0.701
+     - -0.58
+     - -50.4
+     - -30.0
+     - 0.248
+     - 0.127
+     - 176.8
    * - ff_hot_low
-     - 1.129
-     - 0.715
-     - -0.57
-     - -42.4
-     - 0.256
-     - 0.165
-     - 155.8
+     - 1.140
+     - 0.721
+     - -0.56
+     - -49.9
+     - -32.0
+     - 0.230
+     - 0.182
+     - 196.0
    * - ss_cold_passive_low
-     - 1.103
-     - 0.702
-     - -0.57
-     - -45.3
-     - 0.148
+     - 1.113
+     - 0.703
+     - -0.61
+     - -50.2
+     - -29.4
+     - 0.141
      - 0.131
-     - 141.7
+     - 171.0
    * - ff_hot_passive_high
-     - 0.899
-     - 0.709
-     - -0.48
-     - -47.5
-     - 0.257
-     - 0.163
-     - 144.6
+     - 0.893
+     - 0.706
+     - -0.51
+     - -51.5
+     - -30.4
+     - 0.231
+     - 0.181
+     - 182.0
 
-The function, start-up and loop results are listed in the next table, with G1's element G from
-the probe bench as it stood at this run, when it also probed the core's devices.
+The function, start-up and loop results are listed in the next table, with the replica's g from
+the probe bench and the follower's current swing over the 400 mVpp signal from the margin bench.
 
 .. list-table::
    :header-rows: 1
@@ -106,33 +111,38 @@ the probe bench as it stood at this run, when it also probed the core's devices.
      - Vds1 settling, ramp (us)
      - Vds1 settling, late references (us)
      - Phase margin (deg)
-     - G1p (uS)
+     - Replica g (uS)
+     - Follower swing (%)
    * - ss_hot_low
-     - 25.5
-     - 2.01
-     - 2.07
-     - 70.7
-     - 39.26
+     - 25.3
+     - 2.59
+     - 7.45
+     - 71.9
+     - 38.12
+     - 2.8
    * - ff_hot_low
-     - 21.3
-     - 1.21
-     - 1.21
-     - 63.1
-     - 39.26
+     - 21.0
+     - 1.74
+     - 5.96
+     - 69.1
+     - 38.19
+     - 2.7
    * - ss_cold_passive_low
-     - 21.5
-     - 1.43
-     - 1.40
-     - 61.9
-     - 39.11
+     - 21.2
+     - 3.21
+     - 5.95
+     - 64.5
+     - 37.75
+     - 3.6
    * - ff_hot_passive_high
-     - 25.2
-     - 1.71
-     - 1.83
-     - 60.0
-     - 39.50
+     - 25.1
+     - 2.72
+     - 6.90
+     - 66.0
+     - 38.41
+     - 2.7
 
-Every block works at every crossing, the input devices stay in triode, and G stays within 0.6%
-of its tt value. HD3 at ff, 85 C and 1.7 V is -42.4 dBc, which misses the aim of 3 dB over the
--40 dBc row by 0.6 dB. It is recorded here and in doc/failures.rst, and is not an own row. The
-cutoff figures are untrimmed and follow the MIM corner.
+Every block works at every crossing, the input devices stay in triode, and the replica's g stays
+within 1.2% of its tt value. HD3 keeps at least 9.9 dB of margin on the -40 dBc row. The cutoff
+figures are untrimmed and follow the MIM corner. The saturation margins of every device at these
+crossings are in doc/margins.rst.

@@ -14,26 +14,27 @@ against an external reference, and a source follower drives a 2 pF ADC load.
 Each OTA element is an nfet_01v8_lvt in triode under two cascodes, so its transconductance is
 beta*Vds1, and Vds1 is set by the lower cascode's gate voltage vb. The tuning loop moves vb until
 a replica, built from the same element and driven at vcm plus and minus dV/2 from a divider on
-vref, has a transconductance of Iref'/(2*dV), with Iref' = 2*iref. A 5-bit trim code selects dV
-in geometric steps of 1.6%.
+vref, has a transconductance of Iref'/(4*dV), with Iref' = 3.5*iref. A 6-bit trim code selects
+dV in geometric steps of 1.6%. Every bias comes from iref alone. The IP holds its loop off while a
+reference is missing, powers down from a pin, and gives the stage before its input common mode.
 
 .. code-block:: text
 
    vin ──►┌────┐ v1  ┌────┐ vo  ┌─────┐
           │ G1 ├──┬──► G2 ├──┬──► BUF ├──► vout (2 pF ADC load)
      ┌───►└────┘  C1 └────┘  C2 └─────┘
-     │      ▲          ▲      │
+     │      ▲          ▲      │     ▲ vbl
      └──────┼──────────┼──────┘  vo returns to the inverting inputs of G1 and G2
-            │ vb, vbc, vcp
-     ┌──────┴──────────┴──────────────────────────────────┐
-     │ TUNE: trim divider and tap switch tree, replica     │◄── vref, iref, trim0..trim4
-     │ elements, two-stage Miller op-amp, bias             │
+            │ vb, vbc, vcp        │
+     ┌──────┴──────────┴──────────┴───────────────────────┐
+     │ TUNE: trim divider and tap switch tree, replica     │◄── vref, iref, pd, trim0..trim5
+     │ elements, two-stage Miller op-amp, bias, hold       │──► vcmo
      └─────────────────────────────────────────────────────┘
 
 The transfer function from vin to vo is
-H(s) = (G1n*G2p/(C1*C2)) / (s^2 + s*G2/C2 + G1n*G2p/(C1*C2)), with C1 of 17 and C2 of 7 units
-of 0.52 pF plus a 3.3% trim unit on C2. ECHTRA contains no digital logic. The trim code is
-applied at its pins.
+H(s) = (k*G1p*G2p/(C1*C2)) / (s^2 + s*G2n/C2 + G1n*G2p/(C1*C2)), with C1 of 17 and C2 of 7
+units of 0.52 pF plus a 3.4 um trim unit on C2. G1's mirror ratio k = 0.97 sets the 10 kHz gain.
+ECHTRA contains no digital logic. The trim code and pd are static levels at its pins.
 
 2 Pins
 ======
@@ -46,27 +47,33 @@ The pins are listed in the next table.
    * - Pin
      - Type
      - Description
+   * - vin
+     - analog input
+     - filter input, its DC level at vcmo
+   * - vout
+     - analog output
+     - buffered output, about 0.49 V common mode at tt
+   * - vcmo
+     - analog output
+     - 5/6 of vref (1.0 V) for the stage before, about 42 kOhm, no DC load
+   * - vref
+     - reference input
+     - 1.2 V, draws about 7 uA
+   * - iref
+     - reference input
+     - 10 uA into the pin, a self-cascoded diode near 0.8 V
+   * - pd
+     - digital input
+     - power-down, high is off, 0 V or vdd
+   * - trim0 to trim5
+     - digital input
+     - trim code, trim5 the most significant bit, 0 V or vdd
    * - vdd
      - supply
      - 1.7 to 1.9 V
    * - vss
      - ground
      - 0 V
-   * - vin
-     - analog input
-     - filter input, common mode 1.0 V
-   * - vout
-     - analog output
-     - buffered output, about 0.49 V common mode at tt
-   * - vref
-     - reference input
-     - 1.2 V, draws about 7 uA
-   * - iref
-     - reference input
-     - 10 uA into the pin
-   * - trim0 to trim4
-     - digital input
-     - trim code, trim4 the most significant bit, 0 V or vdd
 
 3 Operating conditions
 ======================
@@ -82,278 +89,349 @@ Every figure of this datasheet assumes the conditions in the next table.
      - 1.7 to 1.9 V
    * - Temperature
      - -40 to 85 C
-   * - Input common mode
-     - 1.0 V, DC-coupled, from a 1 kOhm source
+   * - Input DC level
+     - vcmo, within 10 mV for every row (section 6)
    * - Input amplitude
      - at most 400 mVpp for the HD3 limit
+   * - Input source
+     - 1 kOhm
    * - Output load
      - 2 pF
    * - vref
      - 1.2 V from a low-impedance source
    * - iref
      - 10 uA from a high-impedance source
-   * - Trim pins
+   * - Trim pins and pd
      - driven through 1 kOhm to 0 V or vdd
 
 The corners are tt (1.8 V, 27 C, typical resistors and capacitors), ss (1.7 V, -40 C, high
 resistors and capacitors) and ff (1.9 V, 85 C, low resistors and capacitors). Noise is taken at
 85 C at each corner.
 
-4 Trim procedure
+4 Modes
+=======
+
+The supply current (from vdd and vref together, settled) in each mode is given in the next table
+(refs and pd benches, R1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - Condition
+     - tt (uA)
+     - ss (uA)
+     - ff (uA)
+   * - Operation
+     - pd low, references present
+     - 391.6
+     - 363.1
+     - 419.3
+   * - vref missing
+     - vref at 0 V, iref present; hold asserted
+     - 135.1
+     - 134.1
+     - 149.8
+   * - iref missing
+     - iref at 0, vref present; every copy off
+     - 7.4
+     - 6.8
+     - 8.3
+   * - Power-down
+     - pd high, both references present
+     - 0.072
+     - 0.077
+     - 0.151
+
+A missing or late reference asserts hold, which holds vb at vss and the op-amp's output stage
+off, so no current rises above its value in operation. In power-down every bias copy is off, the
+trim divider's and the vcmo string's feet are open, and v1, vo and vout are pulled to vss. vcmo
+then rises to vref. The iref pin keeps its diode, so an iref source that stays on still flows.
+After pd falls, vb settles within 1% in at most 6.9 us and vo in at most 7.7 us.
+
+5 Trim procedure
 ================
 
-The cutoff rises with the code, from 0.757 MHz at code 0 to 1.245 MHz at code 31 at tt and 27 C
-(model, R4), and the untrimmed code is 16. The trim is made once, at 27 C and 1.8 V.
+The cutoff rises with the code, from 0.586 MHz at code 0 to 1.621 MHz at code 63 at tt (extracted
+core, R1), and the untrimmed code is 32. The trim is made once, at 27 C and 1.8 V, with the input
+at vcmo.
 
 1. Apply vdd, vref and iref, and wait 50 us for the tuning loop to settle.
 2. Measure the gain at 10 kHz, then the cutoff as the first frequency above 10 kHz where the
    gain is 3 dB below it.
-3. Search the code by bisection over 0 to 31. Five steps bracket 1 MHz between two adjacent
+3. Search the code by bisection over 0 to 63. Six steps bracket 1 MHz between two adjacent
    codes. Measure the neighbours of the code nearest 1 MHz, and keep whichever of the three is
    nearest.
 4. Check that the measured cutoffs rise with the code, and hold the code at the trim pins.
 
-The search fails when it ends on code 0 or 31, since the target then lies outside the trim range.
-The trim bench (benches/trim.py) makes the same search, with each cutoff from the ac bench.
+The search fails when it ends on code 0 or 63, since the target then lies outside the trim range.
+The trim bench (benches/trim.py) makes the same search, with each cutoff from the ac bench. The
+nominal parts trim to codes 33 (tt), 41 (ss) and 25 (ff), and a part 3 sigma below the ss mean of
+the mismatch record to code 48.
 
-5 Electrical characteristics
+6 Electrical characteristics
 ============================
 
-The next table gives each row of the specification and the project's own rows. Worst is the
-worst figure over tt, ss and ff (and over temperature, supply or code where the row asks).
-Mismatch spread is the range of the sign-off's ten fixed-seed samples at tt, and the sigma of the
-mismatch record at tt, ss and ff where it has the figure. The runs are named in section 10.
+The next table gives each row of the specification and the project's own rows, as tt / ss / ff
+or as the worst figure with its corner. Mismatch spread is the range of the sign-off's ten
+fixed-seed samples at tt, and the sigma of the mismatch record at tt, ss and ff where it has the
+figure. The runs are named in section 11.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 14 13 17 18 8 8
+   :widths: 20 18 13 19 20 8
 
    * - Parameter
      - Conditions
      - Limit
-     - Worst (where)
+     - Figure
      - Mismatch spread
-     - Source
      - Run
    * - HD3 at vout
-     - 200 kHz, 400 mVpp, code 16
+     - 200 kHz, 400 mVpp, code 32
      - at most -40 dBc
-     - -42.5 dBc (ss)
-     - -46.6 to -45.1 dBc; sigma 0.56 / 0.85 / 0.46 dB
-     - extracted
+     - -51.7 / -46.8 / -53.5 dBc
+     - -52.2 to -50.8 dBc; sigma 0.50 / 0.89 / 0.42 dB
      - R1, R3
    * - HD3, stretch
      - as above
      - at most -45 dBc
-     - -42.5 dBc (ss), missed
+     - -46.8 dBc (ss), met
      -
-     - extracted
      - R1
    * - HD3 at the trimmed code
      - as above, -40 and 85 C
      - at most -40 dBc
-     - -42.1 dBc (ss, 85 C)
+     - -49.0 dBc (ff, -40 C)
      -
-     - extracted
+     - R1
+   * - HD3 at code 48, 85 C (own row)
+     - the code of a part 3 sigma below the ss mean
+     - at most -40 dBc
+     - -51.7 dBc (ss)
+     -
      - R1
    * - Cutoff, untrimmed
-     - code 16
+     - code 32
      - 0.85 to 1.15 MHz
-     - 0.854 MHz (ss), 1.147 MHz (ff)
-     - 0.945 to 1.018 MHz; sigma 2.5% / 5.1% / 2.0%
-     - extracted
+     - 0.984 / 0.861 / 1.138 MHz
+     - 0.954 to 1.016 MHz; sigma 2.17% / 3.68% / 1.63%
      - R1, R3
    * - Cutoff, trimmed
      - code from the 27 C, 1.8 V search
      - 0.97 to 1.03 MHz
-     - 0.998 to 1.003 MHz (codes 17, 25, 9)
-     -
-     - extracted
+     - 1.000 / 1.004 / 1.003 MHz (codes 33, 41, 25)
+     - 0.992 to 1.008 MHz, ten samples at ss and ff
      - R1
    * - Cutoff over temperature and supply
      - trimmed code, -40 to 85 C, 1.7 to 1.9 V
      - 0.94 to 1.06 MHz
-     - 0.979 to 1.025 MHz
+     - 0.991 to 1.016 MHz
      -
-     - extracted
      - R1
    * - Gain at 10 kHz
-     - code 16
+     - code 32
      - -1 to 0 dB
-     - -0.535 dB (ff)
-     - -0.74 to -0.32 dB; sigma 0.127 / 0.204 / 0.102 dB
-     - extracted
+     - -0.58 / -0.61 / -0.50 dB
+     - -0.64 to -0.48 dB; sigma 0.108 / 0.177 / 0.078 dB
      - R1, R3
    * - Q at vo (own row)
-     - code 16
+     - code 32
      - 0.69 to 0.73
-     - 0.693 (ss), 0.729 (ff)
-     - sigma 0.006 / 0.014 / 0.006
-     - extracted
+     - 0.708 / 0.693 / 0.727
+     - sigma 0.007 / 0.011 / 0.004
      - R1, R3
    * - Output noise
      - 1 kHz to 10 MHz, 85 C
      - at most 250 uVrms
-     - 154.2 uVrms (ff)
+     - 185.7 / 176.2 / 196.1 uVrms
      -
-     - extracted
      - R1
    * - Dynamic range
      - 400 mVpp over the noise, 85 C
      - at least 55 dB
-     - 59.3 dB (ff)
+     - 57.6 / 58.1 / 57.2 dB
      -
-     - extracted
      - R1
    * - Power
      - tt, 400 mVpp at 200 kHz
      - at most 0.8 mW
-     - 0.598 mW
+     - 0.706 mW
      -
-     - extracted
      - R1
    * - Rejection, typical
      - 200 kHz over 4 MHz, 200 mVpp each, from power-up, tt
      - at least 20 dB
-     - 23.6 dB
+     - 23.4 dB
      -
-     - extracted
      - R1
    * - Rejection
      - as above, every corner
      - at least 20 dB
-     - 21.3 dB (ff)
+     - 23.4 / 25.5 / 21.2 dB
      -
-     - extracted
      - R1
    * - Start-up of vb
      - supply ramp end to 1%
      - at most 50 us
-     - 1.71 us (ss)
+     - 1.31 / 2.81 / 2.31 us
      -
-     - extracted
      - R1
    * - Start-up of Vds1 (own row)
      - supply ramp end to 1%
      - at most 50 us
-     - 1.81 us (ss)
+     - 1.48 / 3.21 / 2.50 us
      -
-     - extracted
      - R1
    * - Start-up with late references (own row)
      - vref and iref 20 us after vdd
      - at most 50 us
-     - 1.85 us (ss)
+     - 6.36 / 6.72 / 5.78 us
      -
-     - extracted
      - R1
    * - Start-up at the code ends (own row)
-     - codes 0 and 31
+     - codes 0 and 63
      - at most 50 us
-     - 1.75 us (ss, code 31)
+     - 2.90 us (ss, code 63)
      -
-     - extracted
      - R1
    * - Tuning loop phase margin
-     - code 16
+     - code 32
      - at least 45 deg
-     - 57.7 deg (tt)
+     - 65.8 / 62.0 / 68.5 deg
      -
-     - extracted
      - R1
    * - Phase margin at the code ends (own row)
-     - codes 0 and 31
+     - codes 0 and 63
      - at least 45 deg
-     - 52.7 deg (tt, code 0)
+     - 52.8 deg (ss, code 0)
      -
-     - extracted
+     - R1
+   * - Supply current, vref missing (own row)
+     - vref at 0 V, iref present, over normal
+     - at most 1
+     - 0.345 / 0.369 / 0.357
+     -
+     - R1
+   * - Supply current, iref missing (own row)
+     - iref at 0, vref present, over normal
+     - at most 1
+     - 0.019 / 0.019 / 0.020
+     -
+     - R1
+   * - Supply current, vref late (own row)
+     - before vref arrives 50 us after vdd, over normal
+     - at most 1
+     - 0.345 / 0.369 / 0.309
+     -
+     - R1
+   * - Supply current in power-down (own rows)
+     - pd high, settled
+     - at most 1 uA at tt, 5 uA at every corner
+     - 0.072 / 0.077 / 0.151 uA
+     -
+     - R1
+   * - Wake-up of vb (own row)
+     - pd falling to 1%
+     - at most 10 us
+     - 6.62 / 6.91 / 6.68 us
+     -
+     - R1
+   * - Wake-up of vo (own row)
+     - pd falling to 1%
+     - at most 10 us
+     - 7.05 / 7.68 / 6.72 us
+     -
      - R1
    * - Model cutoff against transistors
-     - code 16, same corner
+     - code 32, same corner
      - at most 2%
-     - 0.57% (ff)
+     - 0.38 / 0.31 / 0.54%
      -
-     - model and extracted
      - R1
    * - Model cutoff (own row)
-     - code 16
+     - code 32
      - 0.85 to 1.15 MHz
-     - 0.854 MHz (ss), 1.140 MHz (ff)
+     - 0.980 / 0.858 / 1.132 MHz
      -
-     - model
      - R1
    * - Cutoff at vo, drawn core alone
-     - code 16
+     - code 32
      - 0.85 to 1.15 MHz
-     - 0.854 MHz (ss), 1.147 MHz (ff)
+     - 0.984 / 0.861 / 1.138 MHz
      -
-     - extracted
      - R2
 
-The rows labelled extracted simulate the drawn core's extraction (capacitance only) with the
-tuning block and the buffer as schematic, because those two blocks are not drawn. signoff's own
-table labels these rows "schematic" for that reason. The stretch row is printed and gates
+Every figure of R1 and R2 simulates the drawn core's extraction (capacitance only) with the
+tuning block and the buffer as schematic, because those two blocks are not drawn yet. signoff's
+own table labels these rows "schematic" for that reason. The stretch row is printed and gates
 nothing. The mismatch record runs on the schematic.
 
-6 Distortion
+The cutoff moves -10.8% (tt), -13.0% (ss) and -9.6% (ff) per 100 mV of input level (R7,
+schematic), because each element's g follows its own current (doc/failures.rst 4.8). The untrimmed
+rows hold at every corner only within 10 mV of 1.0 V, the trimmed cutoff row from 0.98 to
+1.02 V, the Q row from 0.93 to 1.0 V, and the gain and HD3 rows from 0.9 to 1.1 V. The input's DC
+level should come from vcmo.
+
+7 Distortion
 ============
 
-No row of the specification covers HD2. The filter is single-ended, so HD2 at vout is large.
-The next table gives HD2 and HD3 from the tran bench at 400 mVpp and 200 kHz, code 16.
+No row of the specification covers HD2. The filter is single-ended, so HD2 is large. The next
+table gives HD2 and HD3 at vout and at vo from the tran bench at 400 mVpp and 200 kHz, code 32
+(R1).
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - HD2 (dBc)
-     - HD3 (dBc)
-     - Source
-     - Run
+     - HD2 at vout (dBc)
+     - HD3 at vout (dBc)
+     - HD2 at vo (dBc)
+     - HD3 at vo (dBc)
    * - tt
-     - -29.3
-     - -46.0
-     - extracted
-     - R1
+     - -30.1
+     - -51.7
+     - -30.1
+     - -52.0
    * - ss
-     - -26.3
-     - -42.5
-     - extracted
-     - R1
+     - -27.2
+     - -46.8
+     - -27.1
+     - -47.1
    * - ff
-     - -31.7
-     - -48.3
-     - extracted
-     - R1
+     - -32.4
+     - -53.5
+     - -32.4
+     - -53.8
 
-The difference of each OTA's two inputs cancels the elements' second-order term only where vo
-follows vin, so HD2 falls at low frequency and rises toward the cutoff. The model, whose elements
-carry their own second-order terms, gives HD2 within 0.2 dB of the transistors' at 400 mVpp
-(R4). HD3 and HD2 against amplitude and against frequency come from the model (R4) and are
-given in doc/records.rst. HD3 reaches -40 dBc between 500 and 600 mVpp at tt, and between 400
-and 500 mVpp at ss.
+The follower runs on a constant sink, so its current moves 2.7 to 3.6% over the signal (margin
+bench at the crossings, R5) and its own distortion is small beside the core's: HD3 at vout and at
+vo agree within 0.3 dB. HD2 at vout and vo agree within 0.1 dB, so it is the core's. The
+difference of each OTA's two inputs cancels the elements' second-order term only where vo follows
+vin, so HD2 falls at low frequency and rises toward the cutoff.
+
+The model records of HD3 and HD2 against amplitude and frequency (doc/records.rst, R4) were made
+on the design before the bias, reference and trim work, with the 13 kOhm buffer load and HD3 at
+ss near -42.5 dBc. They were not made again. The next curve is from them.
 
 .. image:: hd_amplitude.png
 
-The figures assume a 1.0 V input common mode from a 1 kOhm source. The replica is driven about
-1.0 V, so the filter's elements match it only at that common mode. The element's g falls about
-20% from 0.8 to 1.2 V of gate voltage (ECHTRA design review, finding DR5), so the cutoff moves
-with the input's common mode. A lower common mode also costs the input devices' triode margin
-and the upper cascodes' headroom at the signal's trough. A source of higher impedance adds its
-own pole with the input's gate capacitance of about 0.12 pF.
+A source of higher impedance than 1 kOhm adds its own pole with the input's gate capacitance of
+about 0.06 pF.
 
-7 Response and trim range
+8 Response and trim range
 =========================
 
-The response at code 16 at the three corners (extracted core, R1) is shown below.
+The response at code 32 at the three corners (extracted core, R1) is shown below.
 
 .. image:: response.png
 
-The cutoff against the trim code (model, R4) is shown below at each corner and at -40, 27 and
-85 C. The grey band is the trimmed row's window of 0.97 to 1.03 MHz.
+The next curve gives the cutoff against the trim code of the previous design's model records
+(5-bit trim, R4), which were not made again.
 
 .. image:: trim_codes.png
 
-8 Model
+9 Model
 =======
 
 model/echtra_ota.va describes one OTA in Verilog-A, compiled by OpenVAF (``make model``). Its
@@ -388,7 +466,7 @@ terms are listed in the next table.
      - phase of the inp path beyond the inn path at 1 MHz
 
 The model bench (benches/model.py) runs at each corner. It takes the operating point that the
-real tuning loop sets at code 16 on the extracted core, runs each OTA block alone at that point
+real tuning loop sets at code 32 on the extracted core, runs each OTA block alone at that point
 from its schematic, and builds the model filter from two model OTAs, the drawn core's MIM units
 and wiring read from the extraction, the real tuning block and buffer, and the 2 pF load. The
 same ac bench then runs on the model filter and on the transistor filter. The next table gives
@@ -402,34 +480,35 @@ the two cutoffs (R1).
      - Transistors (MHz)
      - Error (%)
    * - tt
-     - 0.9796
-     - 0.9824
-     - -0.28
+     - 0.9802
+     - 0.9839
+     - -0.38
    * - ss
-     - 0.8540
-     - 0.8540
-     - -0.00
+     - 0.8578
+     - 0.8605
+     - -0.31
    * - ff
-     - 1.1400
-     - 1.1466
-     - -0.57
+     - 1.1320
+     - 1.1381
+     - -0.54
 
-The model's HD3 at 400 mVpp and 200 kHz lies within 1.5 dB of the transistors' at every corner
-(1.48 dB at ff), and its cutoff within 0.58% of theirs at codes 0, 16 and 31 at every corner
-and temperature (R4, doc/records.rst, sections 2 and 4). Its supply current is not modelled.
+On the previous design, the model's HD3 at 400 mVpp and 200 kHz lay within 1.5 dB of the
+transistors' at every corner, and its cutoff within 0.58% of theirs at codes 0, 16 and 31 at every
+corner and temperature (R4). Its supply current is not modelled.
 
-9 Layout
-========
+10 Layout
+=========
 
-The drawn core holds G1, G2, C1 and C2 in 182.0 by 186.4 um (0.0339 mm2), drawn by
+The drawn core holds G1, G2, C1 and C2 in 182.0 by 196.2 um (35,717 um2), drawn by
 layout/echtra_core.py. C1 and C2 are one 3 by 8 common-centroid array of 16 um MIM units with a
-ring of dummies, and each OTA's elements and mirror are common-centroid rows. The drawing has no
-DRC error in Magic or in the kit's KLayout deck, and netgen matches its extraction to the
-schematic (R2). The tuning block and the buffer are not drawn.
+ring of dummies, and each OTA's elements and mirror are common-centroid rows, with the
+power-down pull-downs in a row of their own. The drawing has no DRC error in Magic or in the kit's
+KLayout deck, and netgen matches its extraction to the schematic (R2). The tuning block and the
+buffer are not drawn yet.
 
 .. image:: echtra_core_layout.png
 
-10 Runs
+11 Runs
 =======
 
 Each figure above names one of the runs in the next table.
@@ -451,10 +530,16 @@ Each figure above names one of the runs in the next table.
      - schematic, 60 seeds at tt and 20 each at ss and ff
    * - R4
      - ``make records`` (doc/records.rst)
-     - model filter, with the extracted core's capacitors
+     - model filter of the previous design, with its extracted core's capacitors
    * - R5
      - ``make crossings`` (doc/crossings.rst)
      - schematic, at the corner crossings
+   * - R6
+     - ``make margins`` (doc/margins.rst)
+     - schematic, operating points at the corners and crossings
+   * - R7
+     - ``make cmwindow`` (doc/common_mode.rst)
+     - schematic, input level from 0.9 to 1.1 V
 
 The curves are drawn by tools/plots.py: the response from R1 (``make plots``), and the
 distortion and trim curves from R4. tools/plot_layout.py draws the layout.

@@ -479,8 +479,8 @@ layout were not checked. The findings are listed below.
        pC through the Miller capacitor.
      - serious
      - hold sets o1 to pbias, a diode at the output stage's density. That holds while iref is
-       present; in power-down pbias is off too, so wake-up still slews from vdd (doc/failures.rst
-       5.5).
+       present; in power-down pbias is off too, so wake-up still slews from near vdd
+       (doc/failures.rst 5.5).
      - wake_up and wake_up_vo: 6.6 to 7.7 us.
    * - RB5
      - The gain budget left out the lower level on vo: with k = 0.96 the nominal gain was -0.66 dB.

@@ -28,6 +28,8 @@ BENCHES = {
     "noise":    ("benches/noise.sp",    "noise"),
     "function": ("benches/function.sp", "function"),
     "late":     ("benches/late.sp",     "late"),
+    "refs":     ("benches/refs.sp",     "refs"),
+    "pd":       ("benches/pd.sp",       "pd"),
     "loop":     ("benches/loop.sp",     None),
     "probe":    ("benches/probe.sp",    None),
     "margin":   ("benches/margin.sp",   None),
