@@ -90,8 +90,8 @@ rmir. X therefore sits at rmir at every corner and supply, and the replica mirro
 the same drain voltage. The op-amp's input pair, 2 x 10/8 nfet_01v8_lvt a side at 1.25 uA, runs
 in moderate inversion, so its tail keeps its margin with rmir as low as 0.73 V (ss, code 63).
 Its second stage (five 8/8 pfet_01v8_lvt units) runs at the load's density over a sink of twelve
-self-cascoded units, and the Miller capacitor (about 10 pF) puts the crossover at 0.22 to
-0.57 MHz.
+self-cascoded units, and the Miller capacitor (about 10 pF) puts the crossover at 0.17 to
+0.61 MHz.
 
 5 Bias
 ======

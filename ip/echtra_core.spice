@@ -16,7 +16,7 @@ XG2 v1  vo vo vb vbc vcp pd vdd vss echtra_ota_fast
 * Capacitors
 * --------------------------------------------------------------------------------------------------
 * 0.52 pF units, top plate first. C1:C2 is 17:7 rather than 2:1, because the OTAs' excess phase
-* and the fixed capacitance at vo (gates, wiring, buffer) raise Q by about 8%.
+* and the fixed capacitance at vo (gates, wiring, buffer) raise Q by about 10%.
 XC1_0  v1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XC1_1  v1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XC1_2  v1 vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -43,7 +43,7 @@ XC2_4  vo vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XC2_5  vo vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XC2_6  vo vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
-* trim of C2, 3.3% of its units, for Q 0.71 at tt after extraction
+* trim of C2, 0.045 of a unit, for Q 0.71 at tt after extraction
 XC2_T  vo vss sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
 
 .ends echtra_core

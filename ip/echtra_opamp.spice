@@ -7,10 +7,10 @@
 * --------------------------------------------------------------------------------------------------
 * First stage
 * --------------------------------------------------------------------------------------------------
-* 1.25 uA a side in moderate inversion, 0.06 uA a square (nfet_01v8_lvt, L 8): gm near 22 uS puts
-* the loop's crossover near 0.4 MHz with the 10 pF Miller capacitor, and its VGS stays low enough
+* 1.25 uA a side in moderate inversion, 0.5 uA a square (nfet_01v8_lvt, L 8): gm near 22 uS puts
+* the loop's crossover at 0.17 to 0.61 MHz with the 10 pF Miller capacitor, and its VGS is low enough
 * that the tail keeps its margin with the input common mode at rmir, lowest at ss and code 63.
-* 160 um2 a side and the 64 um2 loads hold the offset, which Rx turns into a G error, near 0.5 mV.
+* 160 um2 a side and the 64 um2 loads hold the offset, which Rx turns into a G error, near 0.8 mV.
 XM1A  d1   inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 XM1B  d1   inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 XM2A  o1   inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1

@@ -10,11 +10,12 @@
 * G1
 * --------------------------------------------------------------------------------------------------
 * Its mirror sets the 10 kHz gain, k*g1p/g1n, and sits outside the filter's loop, so it is drawn
-* for matching: 115 um2 a device, 20 uA at 1 uA a square (pfet_01v8_lvt tt table, L 2.4, VSD 0.3).
+* for matching: 115 um2 a device, 20 uA at 1 uA a square (pfet_01v8_lvt tt table, L 2 and 4,
+* VSD 0.3).
 * Its pole lies in the forward path alone, but it still moves the -90 degree point that Q is read
 * at, so the device is no larger.
 * The output device is 3% narrower (k = 0.97). With the feedback element's higher g at the lower
-* level that this leaves on vo (about 20 mV below vin), the core loses about 0.4 dB, and the gain
+* level that this leaves on vo (about 16 mV below vin), the core loses about 0.4 dB, and the gain
 * sits near -0.5 dB with the follower's own loss.
 * The cascodes run in weak inversion at 0.25 uA a square, as in every mirror of the IP, so one
 * vcp holds them all.

@@ -34,7 +34,7 @@ XLPN  pdb   pd    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 XLPP  pdb   pd    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * vref and iref present: each detector pulls its node low against a weak pull-up, which pd opens.
-* The vref detector sits on the 4/6 tap, so hold lasts until vref is high enough (about 0.85 V)
+* The vref detector sits on the 4/6 tap, so hold lasts until vref is high enough (0.8 to 1.0 V)
 * for the replica to carry Iref'. Each pull-up is two 0.42/16 in series, because no pfet_01v8
 * model bin reaches a longer single device.
 XLVN  nv    cm2   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
@@ -136,8 +136,8 @@ XRVC  vbc   vb    vss      sky130_fd_pr__res_high_po_0p35 l=55.3
 * their density (10 uA less the divider's 4 uA), so the VSD follows the threshold from ss to ff,
 * which a fixed step cannot. It splits the room between the lower device at the highest input
 * level, the diode-side cascode at the lowest and the output cascode. The cascode replica that
-* hangs from the tap is fed by an equal current from above, so the divider sees no load and s
-* holds its ratio at every resistor corner.
+* hangs from the tap is fed by an equal current from above, so the divider sees no load and the
+* VSD holds its ratio at every resistor corner.
 XMVD  vd    vd    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
 XMVA  nvd   nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMVB  nvd   nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
