@@ -265,7 +265,7 @@ The landed vcp (a 2/1 diode less 10 uA through 5 kOhm) set the lower mirror devi
 0.295 V at ss, 0.33 V at tt and 0.354 V at ff. The room that they need runs the other way,
 because the pfet_01v8_lvt threshold falls from 0.67 V (ss) to 0.25 V (ff), and at ff and vin
 0.8 V the diode-side cascodes of G1 and G2 fell 2 to 12 mV out of saturation. vcp now comes
-from a divider across a diode at about four times the mirrors' density (0.39 of its VSG). Its
+from a divider across a diode at about four times the mirrors' density (0.40 of its VSG). Its
 first form loaded the tap with the cascode replica's current, so the VSD followed the resistor
 corner, and at ff, 85 C, 1.9 V with high resistors G2's diode-side cascode fell 21 mV out of
 saturation. The replica is now fed from above by an equal copy, so the tap carries only the

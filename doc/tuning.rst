@@ -117,7 +117,7 @@ The bias lines are listed in the next table.
      - a pbias copy into 56 kOhm above vb
      - every element's upper cascode
    * - vcp
-     - 0.39 of the VSG of a diode at four times the mirrors' density, less a cascode replica
+     - 0.40 of the VSG of a diode at four times the mirrors' density, less a cascode replica
      - every PMOS mirror cascode
 
 vcp follows the pfet_01v8_lvt threshold from ss (0.67 V) to ff (0.25 V), which a fixed step does

@@ -132,7 +132,7 @@ XMLH  vbl   vbl   vss  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 XMPV  vbc   pbias vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
 XRVC  vbc   vb    vss      sky130_fd_pr__res_high_po_0p35 l=55.3
 
-* vcp sets the lower mirror devices' VSD to 0.39 VSG(d), where d is a diode at about four times
+* vcp sets the lower mirror devices' VSD to 0.40 VSG(d), where d is a diode at about four times
 * their density (10 uA less the divider's 4 uA), so the VSD follows the threshold from ss to ff,
 * which a fixed step cannot. It splits the room between the lower device at the highest input
 * level, the diode-side cascode at the lowest and the output cascode. The cascode replica that
@@ -147,8 +147,8 @@ XMVF  vd    nbias nvd  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 XMVG  vd    nbias nvd  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMVH  vd    nbias nvd  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMVI  vd    nbias nvd  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XRV1  vdd   vtap  vss      sky130_fd_pr__res_high_po_0p35 l=78.2
-XRV2  vtap  vd    vss      sky130_fd_pr__res_high_po_0p35 l=120.8
+XRV1  vdd   vtap  vss      sky130_fd_pr__res_high_po_0p35 l=79.4
+XRV2  vtap  vd    vss      sky130_fd_pr__res_high_po_0p35 l=119.6
 XMVK  vcp   vcp   vtap vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 XMWD  pw    pw    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 XMVT  vtap  pw    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
