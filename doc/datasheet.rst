@@ -131,7 +131,7 @@ The supply current (from vdd and vref together, settled) in each mode is given i
      - vref at 0 V, iref present; hold asserted
      - 135.1
      - 134.1
-     - 149.8
+     - 150.1
    * - iref missing
      - iref at 0, vref present; every copy off
      - 7.4
@@ -190,7 +190,7 @@ figure. The runs are named in section 11.
    * - HD3 at vout
      - 200 kHz, 400 mVpp, code 32
      - at most -40 dBc
-     - -51.7 / -46.8 / -53.5 dBc
+     - -51.7 / -46.8 / -53.6 dBc
      - -52.2 to -50.8 dBc; sigma 0.50 / 0.89 / 0.42 dB
      - R1, R3
    * - HD3, stretch
@@ -202,7 +202,7 @@ figure. The runs are named in section 11.
    * - HD3 at the trimmed code
      - as above, -40 and 85 C
      - at most -40 dBc
-     - -49.0 dBc (ff, -40 C)
+     - -49.1 dBc (ff, -40 C)
      -
      - R1
    * - HD3 at code 48, 85 C (own row)
@@ -226,13 +226,13 @@ figure. The runs are named in section 11.
    * - Cutoff over temperature and supply
      - trimmed code, -40 to 85 C, 1.7 to 1.9 V
      - 0.94 to 1.06 MHz
-     - 0.991 to 1.016 MHz
+     - 0.991 to 1.015 MHz
      -
      - R1
    * - Gain at 10 kHz
      - code 32
      - -1 to 0 dB
-     - -0.58 / -0.61 / -0.50 dB
+     - -0.58 / -0.61 / -0.51 dB
      - -0.64 to -0.48 dB; sigma 0.108 / 0.177 / 0.078 dB
      - R1, R3
    * - Q at vo (own row)
@@ -244,7 +244,7 @@ figure. The runs are named in section 11.
    * - Output noise
      - 1 kHz to 10 MHz, 85 C
      - at most 250 uVrms
-     - 185.7 / 176.2 / 196.1 uVrms
+     - 185.9 / 176.3 / 196.2 uVrms
      -
      - R1
    * - Dynamic range
@@ -274,7 +274,7 @@ figure. The runs are named in section 11.
    * - Start-up of vb
      - supply ramp end to 1%
      - at most 50 us
-     - 1.31 / 2.81 / 2.31 us
+     - 1.32 / 2.81 / 2.31 us
      -
      - R1
    * - Start-up of Vds1 (own row)
@@ -298,7 +298,7 @@ figure. The runs are named in section 11.
    * - Tuning loop phase margin
      - code 32
      - at least 45 deg
-     - 65.8 / 62.0 / 68.5 deg
+     - 65.8 / 62.0 / 68.6 deg
      -
      - R1
    * - Phase margin at the code ends (own row)
@@ -310,7 +310,7 @@ figure. The runs are named in section 11.
    * - Supply current, vref missing (own row)
      - vref at 0 V, iref present, over normal
      - at most 1
-     - 0.345 / 0.369 / 0.357
+     - 0.345 / 0.369 / 0.358
      -
      - R1
    * - Supply current, iref missing (own row)
@@ -346,7 +346,7 @@ figure. The runs are named in section 11.
    * - Model cutoff against transistors
      - code 32, same corner
      - at most 2%
-     - 0.38 / 0.31 / 0.54%
+     - 0.38 / 0.31 / 0.53%
      -
      - R1
    * - Model cutoff (own row)
@@ -394,15 +394,15 @@ table gives HD2 and HD3 at vout and at vo from the tran bench at 400 mVpp and 20
      - -30.1
      - -52.0
    * - ss
-     - -27.2
+     - -27.1
      - -46.8
      - -27.1
-     - -47.1
+     - -47.0
    * - ff
      - -32.4
-     - -53.5
+     - -53.6
      - -32.4
-     - -53.8
+     - -53.9
 
 The follower runs on a constant sink, so its current moves 2.7 to 3.6% over the signal (margin
 bench at the crossings, R5) and its own distortion is small beside the core's: HD3 at vout and at
@@ -488,9 +488,9 @@ the two cutoffs (R1).
      - 0.8605
      - -0.31
    * - ff
-     - 1.1320
-     - 1.1381
-     - -0.54
+     - 1.1316
+     - 1.1377
+     - -0.53
 
 On the previous design, the model's HD3 at 400 mVpp and 200 kHz lay within 1.5 dB of the
 transistors' at every corner, and its cutoff within 0.58% of theirs at codes 0, 16 and 31 at every

@@ -346,7 +346,7 @@ The findings on the layout and the model are taken up with those parts.
      - serious
      - Every cascode at 0.25 uA a square and every lower device near 1 uA a square. vcp follows the
        threshold as 0.40 of a diode's VSG. Every device stays saturated; at ff and 85 C with vin at
-       0.8 or 1.2 V DC the lower devices and diode-side cascodes keep 4 to 12 mV, listed with the
+       0.8 or 1.2 V DC the lower devices and diode-side cascodes keep 3 to 7 mV, listed with the
        reason.
      - make margins (doc/margins.rst, schematic, seven conditions); doc/failures.rst 4.4.
    * - CR3

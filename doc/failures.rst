@@ -270,7 +270,8 @@ first form loaded the tap with the cascode replica's current, so the VSD followe
 corner, and at ff, 85 C, 1.9 V with high resistors G2's diode-side cascode fell 21 mV out of
 saturation. The replica is now fed from above by an equal copy, so the tap carries only the
 divider's own current. At ff and 85 C, and vin at 0.8 or 1.2 V DC, the lower device and the
-diode-side cascode still keep only 4 to 12 mV each (doc/margins.rst lists them with the reason).
+diode-side cascode still keep only 3 to 7 mV at the worst ends (doc/margins.rst lists them with the
+reason).
 
 4.5 Supply-current bench read each case with the previous case's settings
 -------------------------------------------------------------------------
@@ -396,8 +397,8 @@ within a few millivolts of vcmo at the corners, where they have about 1% to spar
 ---------------------------------------------
 
 At ff and 85 C with vin held at 0.8 or 1.2 V DC, the lower mirror devices and the diode-side
-cascodes keep 4 to 12 mV over their vdsat (4.4, doc/margins.rst), against the 50 mV aim. Every
-device stays saturated.
+cascodes keep 3 to 7 mV over their vdsat at the worst ends (4.4, doc/margins.rst), against the
+50 mV aim. Every device stays saturated.
 
 5.5 Wake-up and loop margin
 ---------------------------

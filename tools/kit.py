@@ -15,11 +15,11 @@ COMBINED = PDK_ROOT / PDK / "libs.tech" / "combined"
 ROOT = Path(__file__).resolve().parent.parent
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+PASSIVES = {"nom": "typical", "low": "low", "high": "high"}
 
 # trim codes: six bits, the untrimmed code in the middle
 CODES    = 64
 MID_CODE = 32
-PASSIVES = {"nom": "typical", "low": "low", "high": "high"}
 
 # corner name: process, vdd, temp, res, cap
 CORNERS = {

@@ -75,31 +75,31 @@ corner. Supply current is the current from vdd and vref together.
 
 | Row | Limit | Extracted tt / ss / ff | Status |
 |---|---|---|---|
-| HD3, 200 kHz, 400 mVpp (dBc) | at most -40 | -51.7 / -46.8 / -53.5 | met |
+| HD3, 200 kHz, 400 mVpp (dBc) | at most -40 | -51.7 / -46.8 / -53.6 | met |
 | HD3, 10 mismatch samples at tt (dBc) | at most -40 | -52.2 to -50.8 | met |
-| HD3, stretch (dBc) | at most -45 | -51.7 / -46.8 / -53.5 | met (stretch, gates nothing) |
+| HD3, stretch (dBc) | at most -45 | -51.7 / -46.8 / -53.6 | met (stretch, gates nothing) |
 | Cutoff at code 32 (MHz) | 0.85 to 1.15 | 0.984 / 0.861 / 1.138 | met |
 | Cutoff at code 32, 10 mismatch samples at tt (MHz) | 0.85 to 1.15 | 0.954 to 1.016 | met |
 | Cutoff after the 27 C trim (MHz) | 0.97 to 1.03 | 1.000 / 1.004 / 1.003 (codes 33, 41, 25) | met |
-| Cutoff over -40 to 85 C and 1.7 to 1.9 V after trim (MHz) | 0.94 to 1.06 | 0.991 to 1.016 | met |
-| Gain at 10 kHz (dB) | -1 to 0 | -0.58 / -0.61 / -0.50 | met |
+| Cutoff over -40 to 85 C and 1.7 to 1.9 V after trim (MHz) | 0.94 to 1.06 | 0.991 to 1.015 | met |
+| Gain at 10 kHz (dB) | -1 to 0 | -0.58 / -0.61 / -0.51 | met |
 | Gain at 10 kHz, 10 mismatch samples at tt (dB) | -1 to 0 | -0.64 to -0.48 | met |
-| Output noise, 1 kHz to 10 MHz, 85 C (uVrms) | at most 250 | 185.7 / 176.2 / 196.1 | met |
+| Output noise, 1 kHz to 10 MHz, 85 C (uVrms) | at most 250 | 185.9 / 176.3 / 196.2 | met |
 | Dynamic range, 85 C (dB) | at least 55 | 57.6 / 58.1 / 57.2 | met |
 | Power (mW) | at most 0.8 | 0.706 | met |
-| Model cutoff against transistors (%) | at most 2 | 0.38 / 0.31 / 0.54 | met |
+| Model cutoff against transistors (%) | at most 2 | 0.38 / 0.31 / 0.53 | met |
 | 200 kHz over 4 MHz from power-up (dB) | at least 20 | 23.4 / 25.5 / 21.2 | met |
-| Start-up of vb to 1% (us) | at most 50 | 1.31 / 2.81 / 2.31 | met |
-| Tuning loop phase margin (deg) | at least 45 | 65.8 / 62.0 / 68.5 | met |
+| Start-up of vb to 1% (us) | at most 50 | 1.32 / 2.81 / 2.31 | met |
+| Tuning loop phase margin (deg) | at least 45 | 65.8 / 62.0 / 68.6 | met |
 | Q at vo (own row) | 0.69 to 0.73 | 0.708 / 0.693 / 0.727 | met, with 0.003 to spare |
 | Start-up of the replica's Vds1 to 1% (own row, us) | at most 50 | 1.48 / 3.21 / 2.50 | met |
 | Vds1 to 1% with vref and iref 20 us late (own row, us) | at most 50 | 6.36 / 6.72 / 5.78 | met |
-| Phase margin at codes 0 and 63 (own row, deg) | at least 45 | 56.5, 73.6 / 52.8, 70.0 / 59.8, 75.7 | met |
-| Start-up at codes 0 and 63 (own row, us) | at most 50 | 1.88, 2.11 / 2.53, 2.90 / 2.82, 2.46 | met |
-| HD3 at the trimmed code, -40 C and 85 C (own row, dBc) | at most -40 | -49.4, -53.0 / -49.2, -51.5 / -49.0, -52.5 | met |
-| HD3 at code 48 and 85 C (own row, dBc) | at most -40 | -54.5 / -51.7 / -54.5 | met |
+| Phase margin at codes 0 and 63 (own row, deg) | at least 45 | 56.5, 73.7 / 52.8, 70.0 / 59.8, 75.8 | met |
+| Start-up at codes 0 and 63 (own row, us) | at most 50 | 1.88, 2.10 / 2.53, 2.90 / 2.82, 2.46 | met |
+| HD3 at the trimmed code, -40 C and 85 C (own row, dBc) | at most -40 | -49.4, -53.1 / -49.1, -51.5 / -49.1, -52.6 | met |
+| HD3 at code 48 and 85 C (own row, dBc) | at most -40 | -54.7 / -51.7 / -54.7 | met |
 | Cutoff after the trim, 10 mismatch samples at ss and ff (own row, MHz) | 0.97 to 1.03 | 0.992 to 1.008 | met |
-| Supply current with vref missing, over normal (own row) | at most 1 | 0.345 / 0.369 / 0.357 | met |
+| Supply current with vref missing, over normal (own row) | at most 1 | 0.345 / 0.369 / 0.358 | met |
 | Supply current with iref missing, over normal (own row) | at most 1 | 0.019 / 0.019 / 0.020 | met |
 | Supply current before a late vref, over normal (own row) | at most 1 | 0.345 / 0.369 / 0.309 | met |
 | Supply current in power-down (own rows, uA) | at most 1 at tt, 5 at every corner | 0.072 / 0.077 / 0.151 | met |
@@ -123,7 +123,7 @@ The records below come from the schematic, each written by its own make target i
 | Record | Target | What it holds |
 |---|---|---|
 | doc/mismatch.rst | `make mismatch` | 60 seeds at tt and 20 at ss and ff: cutoff sigma 2.17%, 3.68% and 1.63%, gain sigma 0.108, 0.177 and 0.078 dB |
-| doc/margins.rst | `make margins` | every device's VDS over its vdsat at vin 0.8, 1.0 and 1.2 V DC at the corners and crossings; least 4 mV (G1's lower mirror device, ff, 85 C, 1.7 V, vin 1.2 V) |
+| doc/margins.rst | `make margins` | every device's VDS over its vdsat at vin 0.8, 1.0 and 1.2 V DC at the corners and crossings; least 3 mV (G1's lower mirror device, ff and 85 C, vin 1.2 V) |
 | doc/common_mode.rst | `make cmwindow` | cutoff -10.8% (tt) and -13.0% (ss) per 100 mV of input level; every row holds within 10 mV of 1.0 V, and the trimmed cutoff from 0.98 to 1.02 V |
 | doc/crossings.rst | `make crossings` | every bench at four crossings of the corners |
 | doc/convergence.rst | `make convergence` | each transient bench by method and step |
