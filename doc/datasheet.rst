@@ -215,7 +215,7 @@ figure. The runs are named in section 11.
      - code 32
      - 0.85 to 1.15 MHz
      - 0.984 / 0.861 / 1.138 MHz
-     - 0.954 to 1.016 MHz; sigma 2.17% / 3.68% / 1.63%
+     - 0.954 to 1.016 MHz; sigma 2.18% / 3.68% / 1.64%
      - R1, R3
    * - Cutoff, trimmed
      - code from the 27 C, 1.8 V search
@@ -233,7 +233,7 @@ figure. The runs are named in section 11.
      - code 32
      - -1 to 0 dB
      - -0.58 / -0.61 / -0.51 dB
-     - -0.64 to -0.48 dB; sigma 0.108 / 0.177 / 0.078 dB
+     - -0.64 to -0.48 dB; sigma 0.108 / 0.177 / 0.079 dB
      - R1, R3
    * - Q at vo (own row)
      - code 32

@@ -329,8 +329,9 @@ and tt, ac bench, schematic).
      - 0.033
 
 The design takes attempt 3 with M1 at 1.32/2.4 (4.6). The mismatch record (doc/mismatch.rst,
-60 seeds at tt and 20 at ss and ff) gives 2.17% at tt, 3.68% at ss and 1.63% at ff, and a gain
-sigma of 0.108 dB at tt and 0.177 dB at ss. All three aims are missed, by 9%, 23% and 18%. The
+60 seeds at tt and 20 at ss and ff) gives 2.18% at tt, 3.68% at ss and 1.64% at ff, and a gain
+sigma of 0.108 dB at tt and 0.177 dB at ss. The aims of 2% at tt, 3% at ss and 0.15 dB at ss are
+missed by 9%, 23% and 18%. The
 trim covers them: a part 3 sigma below the ss mean needs code 48 of 63 (hd3_high_code), and the
 trim search with ten samples at ss and ff lands within 0.993 to 1.008 MHz
 (cutoff_trimmed_mismatch). A smaller common-mode sensitivity (4.8) would cut the mirror terms
@@ -381,7 +382,7 @@ most on the schematic, but the specification makes the filter's capacitors cap_m
 5.2 Mismatch aims
 -----------------
 
-The cutoff sigma is 3.68% at ss and 2.17% at tt, and the gain sigma 0.177 dB at ss
+The cutoff sigma is 3.68% at ss and 2.18% at tt, and the gain sigma 0.177 dB at ss
 (doc/mismatch.rst), against aims of 3%, 2% and 0.15 dB (4.7). One of the 20 ss samples reads
 -1.07 dB of gain, outside the 0 to -1 dB of the gain row, which is judged with ten samples at tt
 (-0.77 to -0.33 dB in the record).

@@ -180,5 +180,5 @@ schematic), each corner at its own supply and temperature, code 32.
      - 0.687
      - 0.689
 
-The mismatch record (``make mismatch``, doc/mismatch.rst) gives a cutoff sigma of 2.17% and a
+The mismatch record (``make mismatch``, doc/mismatch.rst) gives a cutoff sigma of 2.18% and a
 10 kHz gain sigma of 0.108 dB at tt. doc/failures.rst, section 5, lists what this leaves open.
