@@ -331,11 +331,10 @@ and tt, ac bench, schematic).
 The design takes attempt 3 with M1 at 1.32/2.4 (4.6). The mismatch record (doc/mismatch.rst,
 60 seeds at tt and 20 at ss and ff) gives 2.18% at tt, 3.68% at ss and 1.64% at ff, and a gain
 sigma of 0.108 dB at tt and 0.177 dB at ss. The aims of 2% at tt, 3% at ss and 0.15 dB at ss are
-missed by 9%, 23% and 18%. The
-trim covers them: a part 3 sigma below the ss mean needs code 48 of 63 (hd3_high_code), and the
-trim search with ten samples at ss and ff lands within 0.993 to 1.008 MHz
-(cutoff_trimmed_mismatch). A smaller common-mode sensitivity (4.8) would cut the mirror terms
-at their root.
+missed by 9%, 23% and 18%. The trim covers them: a part 3 sigma below the ss mean needs code 48
+of 63 (hd3_high_code), and the trim search with ten samples at ss and ff lands within 0.992 to
+1.008 MHz (cutoff_trimmed_mismatch). A smaller common-mode sensitivity (4.8) would cut the mirror
+terms at their root.
 
 4.8 Cutoff against the input common mode
 ----------------------------------------
