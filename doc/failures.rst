@@ -336,6 +336,11 @@ of 63 (hd3_high_code), and the trim search with ten samples at ss and ff lands w
 1.008 MHz (cutoff_trimmed_mismatch). A smaller common-mode sensitivity (4.8) would cut the mirror
 terms at their root.
 
+The cost on vb is its load. M2's gate takes 0.42 pF an element at tt (cgg at the operating point),
+so vb and vbr carry 6.8 pF over the eight core and eight replica elements, against 2.5 pF in the
+landed design. The op-amp's second pole falls with it, and the loop keeps 52.8 degrees at its
+worst case (ss, code 0) against 52.7 before.
+
 4.8 Cutoff against the input common mode
 ----------------------------------------
 
