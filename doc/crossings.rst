@@ -8,10 +8,10 @@ ECHTRA crossing runs
 The crossings below pair the ends of the specification's ranges in ways that the three
 sign-off corners do not. They run outside CI with ``make crossings`` (tools/crossings.py), which
 builds each deck from the kit's model files and the schematic netlists in ip/. Each crossing
-runs every bench of the project at code 32 (ac, tran, noise, function, late, loop, probe and
-margin). The trim search is not run there, because it trims at 27 C and 1.8 V by definition.
+runs every bench of the project at code 32 (ac, tran, noise, function, late, refs, pd, loop,
+probe and margin). The trim search is not run there, because it trims at 27 C and 1.8 V by definition.
 Every figure below is from the schematic, in the crossing run of the present design
-(``make crossings`` on commit bee19b1).
+(``make crossings`` on commit 61b6fc8).
 
 The next table gives the crossings and their settings.
 
@@ -71,16 +71,16 @@ crossing's own temperature.
      - -30.0
      - 0.248
      - 0.127
-     - 176.8
+     - 176.9
    * - ff_hot_low
      - 1.140
      - 0.721
      - -0.56
-     - -49.9
+     - -50.0
      - -32.0
      - 0.230
      - 0.182
-     - 196.0
+     - 196.2
    * - ss_cold_passive_low
      - 1.113
      - 0.703
@@ -89,16 +89,16 @@ crossing's own temperature.
      - -29.4
      - 0.141
      - 0.131
-     - 171.0
+     - 171.1
    * - ff_hot_passive_high
-     - 0.893
+     - 0.892
      - 0.706
-     - -0.51
-     - -51.5
+     - -0.52
+     - -51.6
      - -30.4
      - 0.231
      - 0.181
-     - 182.0
+     - 182.1
 
 The function, start-up and loop results are listed in the next table, with the replica's g from
 the probe bench and the follower's current swing over the 400 mVpp signal from the margin bench.
@@ -122,7 +122,7 @@ the probe bench and the follower's current swing over the 400 mVpp signal from t
      - 2.8
    * - ff_hot_low
      - 21.0
-     - 1.74
+     - 1.75
      - 5.96
      - 69.1
      - 38.19
@@ -142,7 +142,46 @@ the probe bench and the follower's current swing over the 400 mVpp signal from t
      - 38.41
      - 2.7
 
+The reference and power-down results are listed in the next table. Supply current is the
+current from vdd and vref together, and each missing-reference case is given over the normal
+current.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - vref missing
+     - iref missing
+     - Power-down (uA)
+     - Wake-up of vb (us)
+     - Wake-up of vo (us)
+   * - ss_hot_low
+     - 0.344
+     - 0.017
+     - 0.091
+     - 8.23
+     - 8.17
+   * - ff_hot_low
+     - 0.349
+     - 0.019
+     - 0.134
+     - 6.85
+     - 6.83
+   * - ss_cold_passive_low
+     - 0.356
+     - 0.025
+     - 0.060
+     - 6.06
+     - 6.62
+   * - ff_hot_passive_high
+     - 0.342
+     - 0.015
+     - 0.169
+     - 7.38
+     - 7.63
+
 Every block works at every crossing, the input devices stay in triode, and the replica's g stays
-within 1.2% of its tt value. HD3 keeps at least 9.9 dB of margin on the -40 dBc row. The cutoff
-figures are untrimmed and follow the MIM corner. The saturation margins of every device at these
-crossings are in doc/margins.rst.
+within 1.2% of its tt value. HD3 keeps at least 10 dB of margin on the -40 dBc row. Wake-up is
+slowest at ss, 85 C and 1.7 V (8.2 us against the 10 us row). The cutoff figures are untrimmed
+and follow the MIM corner. The saturation margins of every device at these crossings are in
+doc/margins.rst.

@@ -408,7 +408,8 @@ cascodes keep 3 to 7 mV over their vdsat at the worst ends (4.4, doc/margins.rst
 5.5 Wake-up and loop margin
 ---------------------------
 
-Wake-up from power-down takes 6.6 to 7.7 us against the 10 us row, most of it the Miller
+Wake-up from power-down takes 6.6 to 7.7 us at the corners and up to 8.2 us at the crossing ss,
+85 C, 1.7 V (doc/crossings.rst), against the 10 us row, most of it the Miller
 capacitor's slew from the level that power-down leaves on it, because the tail's 2.5 uA charges
 10 pF. The loop keeps 52.8 degrees at ss and code 0, its worst case, against 45.
 
