@@ -90,7 +90,7 @@ Every figure of this datasheet assumes the conditions in the next table.
    * - Temperature
      - -40 to 85 C
    * - Input DC level
-     - vcmo, within 10 mV for every row (section 6)
+     - vcmo; every row holds at vcmo, not 10 mV from it (section 6)
    * - Input amplitude
      - at most 400 mVpp for the HD3 limit
    * - Input source
@@ -369,7 +369,7 @@ nothing. The mismatch record runs on the schematic.
 
 The cutoff moves -10.8% (tt), -13.0% (ss) and -9.6% (ff) per 100 mV of input level (R7,
 schematic), because each element's g follows its own current (doc/failures.rst 4.8). The untrimmed
-rows hold at every corner only within 10 mV of 1.0 V, the trimmed cutoff row from 0.98 to
+rows hold at every corner at 1.0 V but not 10 mV either side, the trimmed cutoff row from 0.98 to
 1.02 V, the Q row from 0.93 to 1.0 V, and the gain and HD3 rows from 0.9 to 1.1 V. The input's DC
 level should come from vcmo.
 

@@ -59,3 +59,19 @@ def test_sensitivity_without_a_neighbour_fails():
     values[0.95] = None
     with pytest.raises(cmwindow.WindowError, match="missing"):
         cmwindow.sensitivity(values)
+
+
+@pytest.mark.parametrize("overall, words", [
+    ((1.0, 1.0), "Every row holds at 1 V at every corner, and at no level one step from it."),
+    ((0.97, 1.02), "Every row holds from 0.97 to 1.02 V at every corner."),
+    (None, "No level holds every row at every corner."),
+])
+def test_record_states_the_window(overall, words):
+    results = {(corner, bench, level): {} for corner in cmwindow.CORNERS
+               for bench in cmwindow.BENCHES for level in LEVELS}
+    windows = {name: overall for name in cmwindow.ROWS}
+    slopes = {(corner, bench): -10.0 for corner in cmwindow.CORNERS for bench in ("ac", "trim")}
+    text = cmwindow.document(results, {"tt": 32, "ss": 40, "ff": 24}, windows, overall, slopes,
+                             [], "test")
+    assert words in text
+    assert text.count("failed") > 0

@@ -150,8 +150,14 @@ def document(results, codes, windows, overall, slopes, failures, command):
         span = windows[name]
         body.append([name, "none" if span is None else f"{span[0]:g} to {span[1]:g}"])
     lines += table(["Row", "Window (V)"], body)
-    lines += [("Every row holds from {0:g} to {1:g} V at every corner.".format(*overall)
-               if overall else "No level holds every row at every corner."), ""]
+    if overall is None:
+        verdict = "No level holds every row at every corner."
+    elif overall[0] == overall[1]:
+        verdict = (f"Every row holds at {overall[0]:g} V at every corner, and at no level one step "
+                   "from it.")
+    else:
+        verdict = "Every row holds from {0:g} to {1:g} V at every corner.".format(*overall)
+    lines += [verdict, ""]
 
     lines += ["2 Figures", "=========", "",
               "The figures at each level are given in the next table.", ""]

@@ -124,7 +124,7 @@ The records below come from the schematic, each written by its own make target i
 |---|---|---|
 | doc/mismatch.rst | `make mismatch` | 60 seeds at tt and 20 at ss and ff: cutoff sigma 2.18%, 3.68% and 1.64%, gain sigma 0.108, 0.177 and 0.079 dB |
 | doc/margins.rst | `make margins` | every device's VDS over its vdsat at vin 0.8, 1.0 and 1.2 V DC at the corners and crossings; least 3 mV (G1's lower mirror device, ff and 85 C, vin 1.2 V) |
-| doc/common_mode.rst | `make cmwindow` | cutoff -10.8% (tt) and -13.0% (ss) per 100 mV of input level; every row holds within 10 mV of 1.0 V, and the trimmed cutoff from 0.98 to 1.02 V |
+| doc/common_mode.rst | `make cmwindow` | cutoff -10.8% (tt) and -13.0% (ss) per 100 mV of input level; every row holds at 1.0 V but not 10 mV either side, and the trimmed cutoff from 0.98 to 1.02 V |
 | doc/crossings.rst | `make crossings` | every bench at four crossings of the corners |
 | doc/convergence.rst | `make convergence` | each transient bench by method and step |
 
