@@ -34,7 +34,8 @@ reference is missing, powers down from a pin, and gives the stage before its inp
 The transfer function from vin to vo is
 H(s) = (k*G1p*G2p/(C1*C2)) / (s^2 + s*G2n/C2 + G1n*G2p/(C1*C2)), with C1 of 17 and C2 of 7
 units of 0.52 pF plus a 3.4 um trim unit on C2. G1's mirror ratio k = 0.97 sets the 10 kHz gain.
-ECHTRA contains no digital logic. The trim code and pd are static levels at its pins.
+ECHTRA contains no clocked logic. The trim code and pd are static levels at its pins, decoded by
+a few static gates in the tuning block.
 
 2 Pins
 ======

@@ -57,10 +57,11 @@ The IP's pins are listed in the next table.
 | vdd | supply | 1.7 to 1.9 V |
 | vss | ground | 0 V |
 
-ECHTRA has no digital logic, because the trim code and pd are static levels at its pins, so the
-sign-off's logic checks do not apply. doc/datasheet.rst is the datasheet: operating conditions,
-modes, the trim procedure, the electrical characteristics with their mismatch spread,
-distortion, the model and the layout.
+ECHTRA holds no clocked or Verilog logic. The trim code and pd are static levels at its pins, and
+the few static gates that use them (the trim complements and the hold gate) are transistors in the
+tuning block, exercised by its benches, so the sign-off's logic checks do not apply.
+doc/datasheet.rst is the datasheet: operating conditions, modes, the trim procedure, the
+electrical characteristics with their mismatch spread, distortion, the model and the layout.
 
 ## 2 Results
 
