@@ -247,7 +247,7 @@ The new input pair (1.25 uA a side, about 30 uS) crossed the loop over at 1.1 MH
 20 kOhm, and later to 9 kOhm when the replica went to four elements a side and doubled its gain.
 The pair went from 10/4 to 10/8 to bring its gm back near 22 uS. The loop now keeps 52.8 degrees
 at ss and code 0, its worst case. The op-amp's offset then costs 0.3% of G a millivolt in place
-of 0.1%, so the pair and load were made larger (about 0.5 mV).
+of 0.1%, so the pair and load were made larger (about 0.8 mV).
 
 4.3 Op-amp output stage with little gain
 ----------------------------------------
@@ -255,8 +255,8 @@ of 0.1%, so the pair and load were made larger (about 0.5 mV).
 With its sink made of 2/1 units from vbl, the output stage's gain was 34 and the loop gain at
 100 Hz 37 dB, against 75 dB before. The sink is now twelve self-cascoded units from nbias. The
 loop gain at 100 Hz stayed near 37 dB, because it is set by the replica's small differential
-response at X, not by the op-amp, whose gain is 86 dB; the op-amp's gain, not the loop's, sets
-the static error at X (about 2 nA).
+response at X, not by the op-amp, whose gain is 86 dB. That gain, not the loop's, sets the static
+error at X (about 2 nA).
 
 4.4 Cascode bias that followed the wrong corner
 -----------------------------------------------
@@ -270,8 +270,8 @@ first form loaded the tap with the cascode replica's current, so the VSD followe
 corner, and at ff, 85 C, 1.9 V with high resistors G2's diode-side cascode fell 21 mV out of
 saturation. The replica is now fed from above by an equal copy, so the tap carries only the
 divider's own current. At ff and 85 C, and vin at 0.8 or 1.2 V DC, the lower device and the
-diode-side cascode still keep only 3 to 7 mV at the worst ends (doc/margins.rst lists them with the
-reason).
+diode-side cascode still keep only 3 to 7 mV at the worst ends (doc/margins.rst lists them
+with the reason).
 
 4.5 Supply-current bench read each case with the previous case's settings
 -------------------------------------------------------------------------
@@ -283,7 +283,7 @@ bench called reset before alterparam. The order is now alterparam, then reset.
 4.6 Triode margin lost to a narrower input device
 -------------------------------------------------
 
-Taking M1 from 2 x 2/4 to 2 x 1.2/2.4, for Q (4.8), cut the triode margin at ss, 85 C, 1.7 V
+Taking M1 from 2 x 2/4 to 2 x 1.2/2.4, for Q (4.7), cut the triode margin at ss, 85 C, 1.7 V
 and the 0.8 V input trough from 102 to 91 mV, below the 0.1 V aim, because the narrower device's
 threshold is higher. M1 is now 2 x 1.32/2.4 (W/L 1.1). Vds1 falls about 9%, the margin reads
 112 mV, and HD3 at ss moves from -47.6 to -47.0 dBc.
