@@ -311,7 +311,7 @@ and tt, ac bench, schematic).
      - Sizes (G1 mirror, G2 mirror, M2, M1, replica)
      - Cutoff sigma ss / tt
      - Gain sigma ss
-     - Q spread tt to ff
+     - Q spread over tt, ss and ff
    * - 1
      - 56/2.8, 40/2, 4 x 22.5/2, 2 x 2/4, two a side
      - 3.00% / 2.14%
