@@ -420,3 +420,12 @@ The model records of the previous design (doc/records.rst, section 4) gave a cut
 to 1.67% a code, against the aim of at most 1.6%. The records were not made again for the
 present design. Half a step, the largest quantisation error of the trim, is about 0.84% against
 the 3% of the trimmed row, which every corner meets with its searched code.
+
+5.7 Power-down bench at a 0.5 ns step
+-------------------------------------
+
+The convergence run (doc/convergence.rst, ``make convergence``) ran the power-down bench at a
+0.5 ns step with gear and with trapezoidal integration, and all six runs stopped at the run's
+30-minute limit, because the bench spans 160 us. Its figures are therefore compared only as the
+bench is written and with gear at the bench's own step, where they agree exactly. Every other
+transient figure agrees across all four ways at every corner.
