@@ -12,10 +12,11 @@ VIN   src   0 1.0
 * Top level, opened between vb and the replica cascodes
 * --------------------------------------------------------------------------------------------------
 * the blocks of ip/echtra.spice, with its wire loads
-XCORE  vin v1 vo vb vbc vcp pd vdd 0 echtra_core
-XTUNE  vref iref pd trim0 trim1 trim2 trim3 trim4 trim5 vb vbr vbc vcp vbl vcmo vdd 0 echtra_tune
-XBUF   vo vout vbl pd vdd 0 echtra_buf
-XWIRES vin vo vb vbc vcp vbl vout vcmo vdd 0 echtra_wires
+XCORE  vin v1 vo vb vbc vcp hold vdd 0 echtra_core
+XTUNE  vref iref pd trim0 trim1 trim2 trim3 trim4 trim5 vb vbr vbc vcp vbl vcmo hold vdd 0
++ echtra_tune
+XBUF   vo vout vbl hold vdd 0 echtra_buf
+XWIRES vin vo vb vbc vcp vbl hold vout vcmo vdd 0 echtra_wires
 
 * --------------------------------------------------------------------------------------------------
 * Injection

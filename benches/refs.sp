@@ -55,13 +55,13 @@ meas tran iref_missing_a avg supply from=80u to=100u
 let i_iref_missing_ua = 1e6*iref_missing_a
 print i_iref_missing_ua
 
-* vref 50 us after the supply: the current before it arrives, and after
+* vref 20 us after the supply: the current before it arrives, and after
 alterparam iref_on = 1
-alterparam vref_delay = 50e-6
+alterparam vref_delay = 20e-6
 reset
 tran 10n 100u 0 50n
 let supply = -i(VDD) - i(VREF)
-meas tran vref_late_a avg supply from=40u to=50u
+meas tran vref_late_a avg supply from=10u to=20u
 meas tran vref_after_a avg supply from=90u to=100u
 let i_vref_late_ua = 1e6*vref_late_a
 let i_vref_after_ua = 1e6*vref_after_a

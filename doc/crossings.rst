@@ -11,7 +11,7 @@ builds each deck from the kit's model files and the schematic netlists in ip/. E
 runs every bench of the project at code 32 (ac, tran, noise, function, late, refs, pd, loop,
 probe and margin). The trim search is not run there, because it trims at 27 C and 1.8 V by definition.
 Every figure below is from the schematic, in the crossing run of the present design
-(``make crossings`` on commit 61b6fc8).
+(``make crossings`` on the circuits of the commit that holds this record).
 
 The next table gives the crossings and their settings.
 
@@ -162,7 +162,7 @@ current.
      - 8.23
      - 8.17
    * - ff_hot_low
-     - 0.349
+     - 0.296
      - 0.019
      - 0.134
      - 6.85
@@ -174,7 +174,7 @@ current.
      - 6.06
      - 6.62
    * - ff_hot_passive_high
-     - 0.342
+     - 0.321
      - 0.015
      - 0.169
      - 7.38

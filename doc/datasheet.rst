@@ -132,7 +132,7 @@ The supply current (from vdd and vref together, settled) in each mode is given i
      - vref at 0 V, iref present; hold asserted
      - 135.1
      - 134.1
-     - 150.1
+     - 127.1
    * - iref missing
      - iref at 0, vref present; every copy off
      - 7.4
@@ -144,10 +144,10 @@ The supply current (from vdd and vref together, settled) in each mode is given i
      - 0.077
      - 0.151
 
-A missing or late reference asserts hold, which holds vb at vss and the op-amp's output stage
-off, so no current rises above its value in operation. In power-down every bias copy is off, the
-trim divider's and the vcmo string's feet are open, and v1, vo and vout are pulled to vss. vcmo
-then rises to vref. The iref pin keeps its diode, so an iref source that stays on still flows.
+A missing or late reference asserts hold, which clamps vb below M2's threshold and pulls v1, vo
+and vout to vss, so no element carries current and every output sits at a defined level. In
+power-down hold is asserted too, every bias copy is off, and the trim divider's and the vcmo
+string's feet are open. vcmo then rises to vref. The iref pin keeps its diode, so an iref source that stays on still flows.
 After pd falls, vb settles within 1% in at most 6.9 us and vo in at most 7.7 us.
 
 5 Trim procedure
@@ -311,7 +311,7 @@ figure. The runs are named in section 11.
    * - Supply current, vref missing (own row)
      - vref at 0 V, iref present, over normal
      - at most 1
-     - 0.345 / 0.369 / 0.358
+     - 0.345 / 0.369 / 0.303
      -
      - R1
    * - Supply current, iref missing (own row)
@@ -321,9 +321,9 @@ figure. The runs are named in section 11.
      -
      - R1
    * - Supply current, vref late (own row)
-     - before vref arrives 50 us after vdd, over normal
+     - before vref arrives 20 us after vdd, over normal
      - at most 1
-     - 0.345 / 0.369 / 0.309
+     - 0.345 / 0.369 / 0.303
      -
      - R1
    * - Supply current in power-down (own rows)
@@ -503,7 +503,7 @@ corner and temperature (R4). Its supply current is not modelled.
 The drawn core holds G1, G2, C1 and C2 in 182.0 by 196.2 um (35,717 um2), drawn by
 layout/echtra_core.py. C1 and C2 are one 3 by 8 common-centroid array of 16 um MIM units with a
 ring of dummies, and each OTA's elements and mirror are common-centroid rows, with the
-power-down pull-downs in a row of their own. The drawing has no DRC error in Magic or in the kit's
+output pull-downs in a row of their own. The drawing has no DRC error in Magic or in the kit's
 KLayout deck, and netgen matches its extraction to the schematic (R2). The tuning block and the
 buffer are not drawn yet.
 

@@ -361,8 +361,8 @@ The findings on the layout and the model are taken up with those parts.
      - serious
      - iref feeds a self-cascoded diode that needs no other bias, and every bias comes from it. A
        vref detector holds vb at vss until vref is present; see RV4.
-     - vref_missing, iref_missing and vref_late rows (refs bench): 0.34 to 0.37, 0.019 to 0.020 and
-       0.31 to 0.37 of the normal current.
+     - vref_missing, iref_missing and vref_late rows (refs bench): 0.30 to 0.37, 0.019 to 0.020 and
+       0.30 to 0.37 of the normal current.
    * - CR5
      - Three sizing comments disagreed with their devices, and the 13 kOhm buffer load set the gain
        by a resistor's absolute value and swung the follower's current about 25%.
@@ -412,7 +412,8 @@ findings are listed below with the present design's figures.
      - In power-down vo kept 1.0 V on C2 while vout was pulled to vss, so the follower would draw
        milliamps.
      - serious
-     - pd pulls v1 and vo to vss in each OTA, and vout to vss in the buffer.
+     - pd, through the tuning block's hold, pulls v1 and vo to vss in each OTA, and vout to vss
+       in the buffer.
      - pd_current_typical and pd_current: 0.07 to 0.15 uA (pd bench).
    * - RV3
      - A wake-up row on the replica's Vds1 would fail once the tuning block is extracted.
@@ -422,8 +423,10 @@ findings are listed below with the present design's figures.
    * - RV4
      - With vref missing the op-amp drives vb to the rail and the core's current about doubles.
      - serious
-     - hold (vref or iref missing, or pd) pulls vb to vss and sets the op-amp's first stage output
-       to a diode at its own level, so nothing fights the clamp.
+     - hold (vref or iref missing, or pd) clamps vb to vss and sets the op-amp's first stage
+       output to a diode at the output stage's working density; vb sits at 72 to 86 mV. hold
+       also pulls v1, vo and vout to vss, which were left to drift up on leakage
+       (doc/failures.rst 4.9).
      - vref_missing and vref_late rows.
    * - RV5
      - The gain sigma at ss was 0.20 dB and one sample read -1.03 dB.

@@ -64,7 +64,8 @@ so one vcp holds them all. G1's mirror is 48/2.4, and its output device is 3% na
 (k = 0.97), which sets the 10 kHz gain near -0.5 dB with the follower's own loss. G2's mirror is
 34/1.7. It sits in the filter's loop, where its pole raises Q, and its ratio error moves v1's DC
 level and with it G2p's g, so its size trades matching against Q's spread (doc/failures.rst 4.7).
-Each OTA pulls its output to vss in power-down.
+Each OTA pulls its output to vss while the tuning block's hold is high: in power-down and while
+a reference is missing.
 
 C1:C2 is 17:7 units of 16 um (about 0.52 pF each) plus a 3.4 um trim unit on C2, rather than 2:1.
 The OTAs' excess phase and the fixed capacitance at vo raise Q, and the trim sets Q after
@@ -130,14 +131,18 @@ resistor corner.
 
 Two detectors pull their nodes low while vref (the 4/6 tap of the vcmo string) and iref (the pin
 itself) are present, each against a weak pull-up of two 0.42/16 pfet_01v8 in series. hold is
-asserted when either is missing or pd is high. hold pulls vb to vss and sets the op-amp's
-first-stage output to pbias, so the output stage is off and nothing fights the clamp. With vref
-missing the replica carries no current, and without hold the op-amp would drive vb to the rail,
-where M2 becomes a switch and M1 saturates.
+asserted when either is missing or pd is high. hold clamps vb to vss and sets the op-amp's
+first-stage output to pre, a diode at the output stage's working density, so the Miller capacitor
+keeps its working charge. The output stage's current then runs into the clamp, which holds vb at
+72 to 86 mV over the corners, below M2's threshold. With vref missing the replica carries no
+current, and without hold the op-amp would drive vb to the rail, where M2 becomes a switch and M1
+saturates. hold also drives the pull-downs of the core and the buffer, so v1, vo and vout sit at
+vss whenever the loop is held. Driven by pd alone, they left v1 and vo to charge up on leakage
+while a reference was missing (doc/failures.rst 4.9).
 
 pd also opens nbias from iref and pulls it to vss, so every copy and every PMOS mirror fed by them
-is off. It opens the foot of the trim divider and of the vcmo string, and pulls v1, vo and vout to
-vss. The iref pin keeps its diode.
+is off. It opens the foot of the trim divider and of the vcmo string, and through hold pulls v1,
+vo and vout to vss. The iref pin keeps its diode.
 
 7 Trim
 ======

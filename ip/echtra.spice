@@ -11,13 +11,14 @@
 * --------------------------------------------------------------------------------------------------
 * 0.1 fF per um of planned route between blocks; benches/loop.sp places the same set. The core's
 * own wiring of v1 and vo comes from its extraction.
-.subckt echtra_wires vin vo vb vbc vcp vbl vout vcmo vdd vss
+.subckt echtra_wires vin vo vb vbc vcp vbl hold vout vcmo vdd vss
 CWVIN  vin  vss 10f   $ 100 um, pin to G1
 CWVO   vo   vss 10f   $ 100 um, core to buffer
 CWVB   vb   vss 20f   $ 200 um, tuning to core
 CWVBC  vbc  vss 20f   $ 200 um, tuning to core
 CWVCP  vcp  vss 20f   $ 200 um, tuning to core
 CWVBL  vbl  vss 30f   $ 300 um, tuning bias to buffer
+CWHOLD hold vss 30f   $ 300 um, tuning to core and buffer
 CWVOUT vout vss 10f   $ 100 um, buffer to pin
 CWVCMO vcmo vss 10f   $ 100 um, tuning to pin
 
@@ -32,8 +33,9 @@ CPWDN  vout vdd 66f
 * Top level
 * --------------------------------------------------------------------------------------------------
 .subckt echtra vin vout vcmo vref iref pd trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
-XCORE  vin v1 vo vb vbc vcp pd vdd vss echtra_core
-XTUNE  vref iref pd trim0 trim1 trim2 trim3 trim4 trim5 vb vb vbc vcp vbl vcmo vdd vss echtra_tune
-XBUF   vo vout vbl pd vdd vss echtra_buf
-XWIRES vin vo vb vbc vcp vbl vout vcmo vdd vss echtra_wires
+XCORE  vin v1 vo vb vbc vcp hold vdd vss echtra_core
+XTUNE  vref iref pd trim0 trim1 trim2 trim3 trim4 trim5 vb vb vbc vcp vbl vcmo hold vdd vss
++ echtra_tune
+XBUF   vo vout vbl hold vdd vss echtra_buf
+XWIRES vin vo vb vbc vcp vbl hold vout vcmo vdd vss echtra_wires
 .ends echtra

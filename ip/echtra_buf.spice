@@ -38,6 +38,7 @@ XMSP  out  vbn  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 * --------------------------------------------------------------------------------------------------
 * Power-down
 * --------------------------------------------------------------------------------------------------
+* holds vout at vss while pd is high; the top level drives pd from the tuning block's hold
 XMPD out  pd   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 .ends echtra_buf

@@ -27,7 +27,8 @@ XM5  pout mir vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=46.56 l=2.4 ad=13.5  as=13.
 XM6  mir  vcp pin  vdd sky130_fd_pr__pfet_01v8_lvt w=80    l=1   ad=23.2  as=23.2  pd=160.58 ps=160.58 nf=1
 XM7  out  vcp pout vdd sky130_fd_pr__pfet_01v8_lvt w=80    l=1   ad=23.2  as=23.2  pd=160.58 ps=160.58 nf=1
 
-* power-down pull-down of the output
+* pull-down of the output while pd is high; the top level drives pd from the tuning block's
+* hold, which is high in power-down and while a reference is missing
 XM8A out  pd  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XM8B out  pd  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XM8C out  pd  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
@@ -48,7 +49,8 @@ XM5  pout mir vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=1.7 ad=9.86 as=9.86 pd
 XM6  mir  vcp pin  vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
 XM7  out  vcp pout vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
 
-* power-down pull-down of the output
+* pull-down of the output while pd is high; the top level drives pd from the tuning block's
+* hold, which is high in power-down and while a reference is missing
 XM8A out  pd  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XM8B out  pd  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XM8C out  pd  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1

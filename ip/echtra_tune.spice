@@ -7,7 +7,7 @@
 .include echtra_element.spice
 
 .subckt echtra_tune vref iref pd trim0 trim1 trim2 trim3 trim4 trim5 vb vbr vbc vcp vbl vcmo
-+ vdd vss
++ hold vdd vss
 
 * --------------------------------------------------------------------------------------------------
 * Trim divider
@@ -46,7 +46,9 @@ XLIP  ni    vss   pi1  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.12
 XLIQ  pi1   vss   pi   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XLIS  pi    pd    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
-* holdb = nor(nv, ni, pd), hold = not holdb
+* holdb = nor(nv, ni, pd), hold = not holdb. hold is also a port: at the top level it drives the
+* core's and the buffer's pull-downs, so that v1, vo and vout sit at vss, and do not drift up on
+* leakage, in power-down and whenever a reference is missing.
 XLN1  holdb nv    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XLN2  holdb ni    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 XLN3  holdb pd    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1

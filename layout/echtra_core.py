@@ -27,7 +27,7 @@ SIZES = {
     "input":             {"w": 2.64, "l": 2.4, "fingers": 2},   # element M1 of both OTAs
     "cascode":           {"w": 64.0, "l": 1.4, "fingers": 4},   # element M2
     "upper":             {"w": 20.0, "l": 0.5, "fingers": 4},   # element M3
-    "clamp":             {"w": 2.0,  "l": 1.0, "fingers": 2},   # M8, power-down pull-down, A and B
+    "clamp":             {"w": 2.0,  "l": 1.0, "fingers": 2},   # M8, output pull-down, A and B
     "g1_mirror":         {"w": 48.0, "l": 2.4, "fingers": 4, "w_b": 46.56},   # G1 M4, M5
     "g1_mirror_cascode": {"w": 80.0, "l": 1.0, "fingers": 8},   # G1 M6, M7
     "g2_mirror":         {"w": 34.0, "l": 1.7, "fingers": 4},   # G2 M4, M5

@@ -217,7 +217,7 @@ def test_model_deck_places_the_model_core(tmp_path):
     core = ".subckt echtra_core_model vin v1 vo vb vbc vcp pd vdd vss\n.ends echtra_core_model\n"
     text = ota_model.model_deck(ROOT / "benches" / "ac.sp", BARE, "/tmp/cells.spice", core,
                                 osdi=osdi)
-    assert "XCORE  vin v1 vo vb vbc vcp pd vdd vss echtra_core_model" in text
+    assert "XCORE  vin v1 vo vb vbc vcp hold vdd vss echtra_core_model" in text
     assert f"pre_osdi {osdi}" in text
     assert text.index(".subckt echtra_core_model") < text.index(".control")
 

@@ -37,7 +37,7 @@ ports are listed in the next table.
 | Element (OTAs and replica) | ip/echtra_element.spice | top in vb vbc vss |
 | OTA (G1, and G2 as echtra_ota_fast) | ip/echtra_ota.spice | inp inn out vb vbc vcp pd vdd vss |
 | Core | ip/echtra_core.spice | vin v1 vo vb vbc vcp pd vdd vss |
-| Tuning | ip/echtra_tune.spice | vref iref pd trim0 trim1 trim2 trim3 trim4 trim5 vb vbr vbc vcp vbl vcmo vdd vss |
+| Tuning | ip/echtra_tune.spice | vref iref pd trim0 trim1 trim2 trim3 trim4 trim5 vb vbr vbc vcp vbl vcmo hold vdd vss |
 | Trim divider | ip/echtra_divider.spice | vref vp vn vcm on trim0 trim1 trim2 trim3 trim4 trim5 vdd vss |
 | Op-amp | ip/echtra_opamp.spice | inp inn out vbl nbias pre hold holdb vdd vss |
 | Buffer | ip/echtra_buf.spice | in out vbn pd vdd vss |
@@ -68,7 +68,7 @@ electrical characteristics with their mismatch spread, distortion, the model and
 The next table gives every row of the specification and the project's own rows at the tt, ss
 and ff corners, at code 32 unless the row trims. The figures come from the sign-off run
 `signoff run signoff/echtra.toml` on the circuits and benches of this commit, which simulates the
-extracted core with the tuning block and buffer as schematic and ends SIGNOFF PASS (12.5 minutes
+extracted core with the tuning block and buffer as schematic and ends SIGNOFF PASS (10.1 minutes
 on 8 cores). signoff's own table labels these figures "schematic", because two of the three
 blocks are not drawn. The corners are tt at 1.8 V and 27 C, ss at 1.7 V and -40 C with high
 resistors and capacitors, and ff at 1.9 V and 85 C with low ones. Noise rows run at 85 C at each
@@ -100,9 +100,9 @@ corner. Supply current is the current from vdd and vref together.
 | HD3 at the trimmed code, -40 C and 85 C (own row, dBc) | at most -40 | -49.4, -53.1 / -49.1, -51.5 / -49.1, -52.6 | met |
 | HD3 at code 48 and 85 C (own row, dBc) | at most -40 | -54.7 / -51.7 / -54.7 | met |
 | Cutoff after the trim, 10 mismatch samples at ss and ff (own row, MHz) | 0.97 to 1.03 | 0.992 to 1.008 | met |
-| Supply current with vref missing, over normal (own row) | at most 1 | 0.345 / 0.369 / 0.358 | met |
+| Supply current with vref missing, over normal (own row) | at most 1 | 0.345 / 0.369 / 0.303 | met |
 | Supply current with iref missing, over normal (own row) | at most 1 | 0.019 / 0.019 / 0.020 | met |
-| Supply current before a late vref, over normal (own row) | at most 1 | 0.345 / 0.369 / 0.309 | met |
+| Supply current before a late vref, over normal (own row) | at most 1 | 0.345 / 0.369 / 0.303 | met |
 | Supply current in power-down (own rows, uA) | at most 1 at tt, 5 at every corner | 0.072 / 0.077 / 0.151 | met |
 | Wake-up of vb to 1% (own row, us) | at most 10 | 6.62 / 6.91 / 6.68 | met |
 | Wake-up of vo to 1% (own row, us) | at most 10 | 7.05 / 7.68 / 6.72 | met |
