@@ -542,5 +542,8 @@ Each figure above names one of the runs in the next table.
      - ``make cmwindow`` (doc/common_mode.rst)
      - schematic, input level from 0.9 to 1.1 V
 
+R3 and R7 were made before the core's and buffer's pull-downs moved from pd to hold. Both are
+low in operation, so those runs simulate the same filter; R1, R2, R5 and R6 were made after it.
+
 The curves are drawn by tools/plots.py: the response from R1 (``make plots``), and the
 distortion and trim curves from R4. tools/plot_layout.py draws the layout.

@@ -129,6 +129,11 @@ The records below come from the schematic, each written by its own make target i
 | doc/crossings.rst | `make crossings` | every bench at four crossings of the corners |
 | doc/convergence.rst | `make convergence` | each transient bench by method and step; every figure agrees, except the power-down bench's 0.5 ns runs, which stopped at the 30-minute limit |
 
+The mismatch and common-mode records were made before the core's and buffer's pull-downs moved
+from pd to the tuning block's hold (doc/failures.rst 4.9). Both are low in operation, so those
+records simulate the same filter. The margin, crossing and convergence records were made after
+it.
+
 The cutoff's mismatch sigma misses the aims of 3% at ss and 2% at tt, and the gain's the aim of
 0.15 dB at ss, because every gain in matching costs Q's spread over the corners
 (doc/failures.rst 4.7). The model records (doc/records.rst, `make records`) were made on the
