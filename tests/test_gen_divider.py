@@ -167,6 +167,7 @@ def test_bad_arguments(arguments, message, capsys, tmp_path):
     (["--codes", str(TAPS)], f"outside 0 to {TAPS - 1}"),
     (["--codes", "1.5"], "not a whole number"),
     (["--codes", "7", "7"], "at least two different codes"),
+    (["--jobs", "0"], "--jobs must be at least 1"),
 ])
 def test_check_bad_codes(arguments, message, capsys):
     with pytest.raises(SystemExit) as stop:
@@ -195,3 +196,15 @@ def test_operating_point_tt(tmp_path):
         assert abs(result["cm"][index]) <= check_divider.CM_MAX
     assert result["vcm"] == pytest.approx(1.0, abs=0.1e-3)
     assert max(result["iref"]) <= check_divider.CURRENT_MAX
+
+
+def test_operating_point_in_parts_matches_one_run(tmp_path, monkeypatch):
+    codes = [0, TAPS // 2, TAPS - 1]
+    netlist = ROOT / "ip" / "echtra_divider.spice"
+    whole = check_divider.corner_run("tt", tmp_path / "whole", netlist, TAPS, codes, transient=False)
+    monkeypatch.setattr(check_divider, "CHUNK", 2)
+    parts = check_divider.corner_run("tt", tmp_path / "parts", netlist, TAPS, codes,
+                                     transient=False, jobs=2)
+    assert (tmp_path / "parts" / "tt" / "part01").is_dir()
+    for name in ("vp", "vn", "vcm", "dv", "step"):
+        assert parts[name] == pytest.approx(whole[name], abs=1e-9)

@@ -4,7 +4,9 @@
 # ==================================================================================================
 
 import argparse
+import os
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -41,6 +43,9 @@ RAMP         = 100e-9
 STOP         = 5e-6
 STEP_MAX     = 5e-9
 FIT_LENGTHS  = (1, 2, 5, 20, 50, 100)
+
+# Codes a run. All 64 in one deck took 13 GB and ran past the 30-minute limit at tt.
+CHUNK        = 8
 
 
 def deck(corner, codes, netlist, taps, transient=True):
@@ -103,11 +108,27 @@ def settle_time(time, wave):
     return time[outside[-1] + 1] if len(outside) else time[0]
 
 
-def corner_run(corner, folder, netlist, taps, codes=None, transient=True):
+def chunk_run(corner, where, netlist, taps, codes, transient):
+    """One run of a few codes in its own folder: their operating points and settling time."""
+    kit.run(deck(corner, codes, netlist, taps, transient), where, "codes")
+    values = [np.loadtxt(where / f"op{code}.txt")[1:] for code in codes]
+    settle = None
+    if transient:
+        data = np.loadtxt(where / "settle.txt")
+        time, waves = data[:, 0], data[:, 1:].T
+        settle = max(settle_time(time, wave) for wave in waves)
+    return values, settle
+
+
+def corner_run(corner, folder, netlist, taps, codes=None, transient=True, jobs=1):
     codes = list(range(taps)) if codes is None else sorted(set(codes))
     where = Path(folder) / corner
-    kit.run(deck(corner, codes, netlist, taps, transient), where, "codes")
-    values = np.array([np.loadtxt(where / f"op{code}.txt")[1:] for code in codes])
+    groups = [codes[start:start + CHUNK] for start in range(0, len(codes), CHUNK)]
+    with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
+        parts = list(pool.map(lambda item: chunk_run(corner, where / f"part{item[0]:02d}", netlist,
+                                                     taps, item[1], transient),
+                              enumerate(groups)))
+    values = np.array([row for rows, _ in parts for row in rows])
     result = {"corner": corner, "codes": codes, "vp": values[:, 0], "vn": values[:, 1],
               "vcm": values[:, 2], "iref": -values[:, 3], "tp": values[:, 4:4 + taps],
               "tn": values[:, 4 + taps:4 + 2 * taps]}
@@ -123,9 +144,7 @@ def corner_run(corner, folder, netlist, taps, codes=None, transient=True):
     result["spread"] = max(np.ptp(result["tp"], axis=0).max(), np.ptp(result["tn"], axis=0).max())
 
     if transient:
-        data = np.loadtxt(where / "settle.txt")
-        time, waves = data[:, 0], data[:, 1:].T
-        result["settle"] = max(settle_time(time, wave) for wave in waves)
+        result["settle"] = max(settle for _, settle in parts)
     return result
 
 
@@ -196,7 +215,11 @@ def main(argv=None):
                         choices=list(kit.CORNERS))
     parser.add_argument("--codes", nargs="+", type=trim_code, default=None,
                         help=f"codes to run, 0 to {gen_divider.TAPS - 1} (default all)")
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1,
+                        help=f"ngspice runs at once, one thread each, {CHUNK} codes a run")
     args = parser.parse_args(argv)
+    if args.jobs < 1:
+        parser.error("--jobs must be at least 1")
     if args.codes is not None and len(set(args.codes)) < 2:
         parser.error("--codes needs at least two different codes for the step check")
 
@@ -219,7 +242,7 @@ def check(args):
 
     for corner in args.corners:
         result = corner_run(corner, args.folder, args.netlist.resolve(), gen_divider.TAPS,
-                            args.codes)
+                            args.codes, jobs=args.jobs)
         checks = verdicts(result, gen_divider.TAPS)
         report(result, checks)
         failed |= not all(passed for _, _, passed in checks)
