@@ -191,7 +191,8 @@ def main(argv=None):
              "Each transient bench was run four ways at each corner on the schematic: as the bench "
              "is written, with gear at the bench's own step, with gear at 0.5 ns, and trapezoidal at "
              f"0.5 ns with reltol 1e-5. Figures agree when dB figures differ by at most {DB_TOL} dB, "
-             f"power by {100 * POWER_TOL:g}% and settling times by {100 * SETTLE_TOL[0]:g}% or "
+             f"power by {100 * POWER_TOL:g}%, currents by {100 * CURRENT_TOL[0]:g}% or "
+             f"{1e3 * CURRENT_TOL[1]:g} nA and settling times by {100 * SETTLE_TOL[0]:g}% or "
              f"{SETTLE_TOL[1]} us, against gear at 0.5 ns.", "",
              "The figures of every run are given in the next table.", "",
              ".. list-table::", "   :header-rows: 1", "",
