@@ -287,7 +287,7 @@ figure. The runs are named in section 11.
    * - Start-up with late references (own row)
      - vref and iref 20 us after vdd
      - at most 50 us
-     - 6.36 / 6.72 / 5.78 us
+     - 6.35 / 6.72 / 5.77 us
      -
      - R1
    * - Start-up at the code ends (own row)
@@ -341,7 +341,7 @@ figure. The runs are named in section 11.
    * - Wake-up of vo (own row)
      - pd falling to 1%
      - at most 10 us
-     - 7.05 / 7.68 / 6.72 us
+     - 7.06 / 7.69 / 6.72 us
      -
      - R1
    * - Model cutoff against transistors

@@ -94,8 +94,8 @@ corner. Supply current is the current from vdd and vref together.
 | Tuning loop phase margin (deg) | at least 45 | 65.8 / 62.0 / 68.6 | met |
 | Q at vo (own row) | 0.69 to 0.73 | 0.708 / 0.693 / 0.727 | met, with 0.003 to spare |
 | Start-up of the replica's Vds1 to 1% (own row, us) | at most 50 | 1.48 / 3.21 / 2.50 | met |
-| Vds1 to 1% with vref and iref 20 us late (own row, us) | at most 50 | 6.36 / 6.72 / 5.78 | met |
-| Phase margin at codes 0 and 63 (own row, deg) | at least 45 | 56.5, 73.7 / 52.8, 70.0 / 59.8, 75.8 | met |
+| Vds1 to 1% with vref and iref 20 us late (own row, us) | at most 50 | 6.35 / 6.72 / 5.77 | met |
+| Phase margin at codes 0 and 63 (own row, deg) | at least 45 | 56.5, 73.6 / 52.8, 70.0 / 59.8, 75.8 | met |
 | Start-up at codes 0 and 63 (own row, us) | at most 50 | 1.88, 2.10 / 2.53, 2.90 / 2.82, 2.46 | met |
 | HD3 at the trimmed code, -40 C and 85 C (own row, dBc) | at most -40 | -49.4, -53.1 / -49.1, -51.5 / -49.1, -52.6 | met |
 | HD3 at code 48 and 85 C (own row, dBc) | at most -40 | -54.7 / -51.7 / -54.7 | met |
@@ -105,7 +105,7 @@ corner. Supply current is the current from vdd and vref together.
 | Supply current before a late vref, over normal (own row) | at most 1 | 0.345 / 0.369 / 0.303 | met |
 | Supply current in power-down (own rows, uA) | at most 1 at tt, 5 at every corner | 0.072 / 0.077 / 0.151 | met |
 | Wake-up of vb to 1% (own row, us) | at most 10 | 6.62 / 6.91 / 6.68 | met |
-| Wake-up of vo to 1% (own row, us) | at most 10 | 7.05 / 7.68 / 6.72 | met |
+| Wake-up of vo to 1% (own row, us) | at most 10 | 7.06 / 7.69 / 6.72 | met |
 | Model filter's cutoff at code 32 (own row, MHz) | 0.85 to 1.15 | 0.980 / 0.858 / 1.132 | met |
 
 The model rows come from the model bench (benches/model.py). Its figures are the model's, with
