@@ -137,7 +137,7 @@ The supply current (from vdd and vref together, settled) in each mode is given i
      - iref at 0, vref present; every copy off
      - 7.4
      - 6.8
-     - 8.3
+     - 8.2
    * - Power-down
      - pd high, both references present
      - 0.072
