@@ -440,7 +440,9 @@ the 3% of the trimmed row, which every corner meets with its searched code.
 -------------------------------------
 
 The convergence run (doc/convergence.rst, ``make convergence``) ran the power-down bench at a
-0.5 ns step with gear and with trapezoidal integration, and all six runs stopped at the run's
-30-minute limit, because the bench spans 160 us. Its figures are therefore compared only as the
-bench is written and with gear at the bench's own step, where they agree exactly. Every other
-transient figure agrees across all four ways at every corner.
+0.5 ns step with gear and with trapezoidal integration. At ss and ff all four ways agree. At tt
+both 0.5 ns runs stopped at the run's 30-minute limit, because the bench spans 160 us, so the tt
+figures are compared only as the bench is written and with gear at the bench's own step, where
+they agree exactly. In the run before the pull-downs moved to hold, all six 0.5 ns runs stopped
+there; the limit is in seconds, so whether a run ends under it depends on the machine's load.
+Every other transient figure agrees across all four ways at every corner.

@@ -127,7 +127,7 @@ The records below come from the schematic, each written by its own make target i
 | doc/margins.rst | `make margins` | every device's VDS over its vdsat at vin 0.8, 1.0 and 1.2 V DC at the corners and crossings; least 3 mV (G1's lower mirror device, ff and 85 C, vin 1.2 V) |
 | doc/common_mode.rst | `make cmwindow` | cutoff -10.8% (tt) and -13.0% (ss) per 100 mV of input level; every row holds at 1.0 V but not 10 mV either side, and the trimmed cutoff from 0.98 to 1.02 V |
 | doc/crossings.rst | `make crossings` | every bench at four crossings of the corners |
-| doc/convergence.rst | `make convergence` | each transient bench by method and step; every figure agrees, except the power-down bench's 0.5 ns runs, which stopped at the 30-minute limit |
+| doc/convergence.rst | `make convergence` | each transient bench by method and step; every figure agrees, except the power-down bench's two 0.5 ns runs at tt, which stopped at the 30-minute limit |
 
 The mismatch and common-mode records were made before the core's and buffer's pull-downs moved
 from pd to the tuning block's hold (doc/failures.rst 4.9). Both are low in operation, so those
@@ -160,7 +160,7 @@ The targets below run outside CI.
 | `make mismatch` | ac and tran with fixed seeds, writing doc/mismatch.rst | 10 minutes |
 | `make margins` | every device's saturation margin, writing doc/margins.rst | 1 minute |
 | `make cmwindow` | every row against the input's DC level, writing doc/common_mode.rst | 6 minutes |
-| `make convergence` | each transient bench by method and step, writing doc/convergence.rst | 75 minutes |
+| `make convergence` | each transient bench by method and step, writing doc/convergence.rst | 65 minutes |
 | `make check-divider` | every trim code at tt, ss and ff | 14 minutes |
 | `make records` | the model records, writing doc/records.rst and two of the datasheet's curves | 25 minutes on the previous design, measured on 2 cores |
 | `make plots` | the datasheet's response curve from the last sign-off run | seconds |
