@@ -161,7 +161,7 @@ The targets below run outside CI.
 | `make margins` | every device's saturation margin, writing doc/margins.rst | 1 minute |
 | `make cmwindow` | every row against the input's DC level, writing doc/common_mode.rst | 6 minutes |
 | `make convergence` | each transient bench by method and step, writing doc/convergence.rst | 65 minutes |
-| `make check-divider` | every trim code at tt, ss and ff | 14 minutes |
+| `make check-divider` | every trim code at tt, ss and ff, eight codes a run; every check passes on the present divider | 5 minutes |
 | `make records` | the model records, writing doc/records.rst and two of the datasheet's curves | 25 minutes on the previous design, measured on 2 cores |
 | `make plots` | the datasheet's response curve from the last sign-off run | seconds |
 
