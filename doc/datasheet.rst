@@ -147,8 +147,9 @@ The supply current (from vdd and vref together, settled) in each mode is given i
 A missing or late reference asserts hold, which clamps vb below M2's threshold and pulls v1, vo
 and vout to vss, so no element carries current and every output sits at a defined level. In
 power-down hold is asserted too, every bias copy is off, and the trim divider's and the vcmo
-string's feet are open. vcmo then rises to vref. The iref pin keeps its diode, so an iref source that stays on still flows.
-After pd falls, vb settles within 1% in at most 6.9 us and vo in at most 7.7 us.
+string's feet are open. vcmo then rises to vref. The iref pin keeps its diode, so an iref source
+that stays on still flows. After pd falls, vb settles within 1% in at most 6.9 us and vo in at
+most 7.7 us.
 
 5 Trim procedure
 ================

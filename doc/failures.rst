@@ -371,14 +371,14 @@ gives the window over which each row holds.
 With vref missing, the supply current at ff read 150 uA over 80 to 100 us of the refs bench, but
 127 uA over 10 to 20 us, and a 3 ms run showed it still rising: 189 uA at 200 us and 196 uA from
 1 ms on. hold held vb at vss, so no element carried current, and nothing then held v1 and vo. The
-OTAs' mirror outputs charged them on leakage at 85 C until vo reached 1.88 V and vout 1.42 V,
-and the follower's sink, no longer in triode, drew current with them. The pull-downs of the core and the buffer
-were driven by pd alone. They are now driven by the tuning block's hold, which is high in
-power-down and while either reference is missing, so v1, vo and vout sit at vss in every mode
+OTAs' mirror outputs charged them on leakage at 85 C until vo reached 1.88 V and vout 1.42 V, and
+the follower's sink, no longer in triode, drew current with them. The pull-downs of the core and
+the buffer were driven by pd alone. They are now driven by the tuning block's hold, which is high
+in power-down and while either reference is missing, so v1, vo and vout sit at vss in every mode
 but operation. In operation hold and pd are both low, so the filter is the same circuit. The
-current with vref missing is now 127 uA at ff from 15 us to 3 ms, and vb sits at 72 to 86 mV
-over the corners, where the op-amp's output stage, held at its working bias, runs into the
-clamp (development runs of the refs bench at tt, ss and ff, 300 us; ff, 3 ms).
+current with vref missing is now 127 uA at ff from 15 us to 3 ms, and vb sits at 72 to 86 mV over
+the corners, where the op-amp's output stage, held at its working bias, runs into the clamp
+(development runs of the refs bench at tt, ss and ff, 300 us; ff, 3 ms).
 
 5 Open items
 ============
