@@ -125,9 +125,10 @@ def corner_run(corner, folder, netlist, taps, codes=None, transient=True, jobs=1
     where = Path(folder) / corner
     groups = [codes[start:start + CHUNK] for start in range(0, len(codes), CHUNK)]
     with ThreadPoolExecutor(max_workers=max(1, jobs)) as pool:
-        parts = list(pool.map(lambda item: chunk_run(corner, where / f"part{item[0]:02d}", netlist,
-                                                     taps, item[1], transient),
-                              enumerate(groups)))
+        runs = [pool.submit(chunk_run, corner, where / f"part{index:02d}", netlist, taps, group,
+                            transient)
+                for index, group in enumerate(groups)]
+        parts = [run.result() for run in runs]
     values = np.array([row for rows, _ in parts for row in rows])
     result = {"corner": corner, "codes": codes, "vp": values[:, 0], "vn": values[:, 1],
               "vcm": values[:, 2], "iref": -values[:, 3], "tp": values[:, 4:4 + taps],
