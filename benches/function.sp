@@ -23,8 +23,8 @@ VPD   pds   0 0
 * --------------------------------------------------------------------------------------------------
 * Two tones of 200 mVpp
 * --------------------------------------------------------------------------------------------------
-VTONE src   mix sin(1.0 0.1 200k)
-VBLK  mix   0   sin(0 0.1 4meg)
+VTONE src   mix sin(0 0.1 200k)
+VBLK  mix   cm  sin(0 0.1 4meg)
 
 .control
 save v(vout) v(xdut.vb) v(xdut.xtune.xrpa.s)

@@ -18,7 +18,7 @@ VT3   t3s   0 pwl(0 0 1u {vdd*bit3})
 VT4   t4s   0 pwl(0 0 1u {vdd*bit4})
 VT5   t5s   0 pwl(0 0 1u {vdd*bit5})
 VPD   pds   0 0
-VIN   src   0 pwl(0 0 1u 1.0)
+VIN   src   cm 0
 
 * Trapezoidal integration stops with 'timestep too small' at ss while every bias is off, so this
 * bench integrates with gear, which has no such trouble and damps no mode that matters at 1 MHz.

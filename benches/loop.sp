@@ -6,7 +6,7 @@
 .include ../ip/echtra.spice
 .include pins.spice
 .include supplies.spice
-VIN   src   0 1.0
+VIN   src   cm 0
 
 * --------------------------------------------------------------------------------------------------
 * Top level, opened between vb and the replica cascodes

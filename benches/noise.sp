@@ -5,7 +5,7 @@
 
 .include fixture.spice
 .include supplies.spice
-VIN   src   0 dc 1.0 ac 1
+VIN   src   cm dc 0 ac 1
 
 .control
 * the summary count of 1 makes ngspice keep each device's integrated share

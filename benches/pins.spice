@@ -18,5 +18,8 @@ RT4   t4s   trim4 1k
 RT5   t5s   trim5 1k
 RPD   pds   pd    1k
 
+* The stage before is an ideal follower of vcmo, so the common-mode output's offset and noise
+* reach vin as in use; each bench puts its signal between cm and src.
+ECM   cm    0     vcmo 0 1
 RIN   src   vin   1k
 CADC  vout  0     2p

@@ -48,7 +48,7 @@ class RecordError(Exception):
 
 def tone_deck(header, netlist, mvpp, tone_hz, code=kit.MID_CODE):
     stop = SETTLE + PERIODS / tone_hz
-    source = f"VIN   src   0 dc 1.0 sin(1.0 {mvpp / 2000:g} {tone_hz:g})"
+    source = f"VIN   src   cm dc 0 sin(0 {mvpp / 2000:g} {tone_hz:g})"
     control = ["save v(vout)", f"tran 2n {stop:.6g} 0 5n", "wrdata tone.dat v(vout)"]
     return kit.fixture_deck(header, netlist, source, control, code)
 

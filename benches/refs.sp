@@ -21,7 +21,7 @@ VT3   t3s   0 pwl(0 0 1u {vdd*bit3})
 VT4   t4s   0 pwl(0 0 1u {vdd*bit4})
 VT5   t5s   0 pwl(0 0 1u {vdd*bit5})
 VPD   pds   0 0
-VIN   src   0 pwl(0 0 1u 1.0)
+VIN   src   cm 0
 
 * Gear, as in late.sp: with every bias off, trapezoidal integration stalls at ss.
 .option method=gear

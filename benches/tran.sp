@@ -5,7 +5,7 @@
 
 .include fixture.spice
 .include supplies.spice
-VIN   src   0 dc 1.0 sin(1.0 0.2 200k)
+VIN   src   cm dc 0 sin(0 0.2 200k)
 
 .control
 save v(vout) v(xdut.vo) v(vdd) v(vref) v(iref) v(t0s) v(t1s) v(t2s) v(t3s) v(t4s) v(t5s) v(pds)

@@ -15,13 +15,13 @@ LEVELS = cmwindow.LEVELS
 
 
 def test_level_moves_the_dc_and_the_sine_offset():
-    text = "* t\nVIN   src   0 dc 1.0 sin(1.0 0.2 200k)\n"
+    text = "* t\nVIN   src   cm dc 0 sin(0 0.2 200k)\n"
     assert "VIN   src   0 dc 0.925 sin(0.925 0.2 200k)" in cmwindow.with_level(text, 0.925)
 
 
 def test_level_in_an_ac_bench():
     text = (ROOT / "benches" / "ac.sp").read_text()
-    assert "dc 1.075 ac 1" in cmwindow.with_level(text, 1.075)
+    assert "src   0 dc 1.075 ac 1" in cmwindow.with_level(text, 1.075)
 
 
 def test_bench_without_the_source_fails():

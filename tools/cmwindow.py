@@ -43,11 +43,11 @@ class WindowError(Exception):
 # --------------------------------------------------------------------------------------------------
 
 def with_level(text, level):
-    """A bench deck with its source's DC level, and a sine's offset, moved to level."""
-    text, count = re.subn(r"(?m)^(VIN\s+src\s+0\s+dc\s+)1\.0\b", rf"\g<1>{level:g}", text)
+    """A bench deck whose source sits on vcmo, moved to a fixed DC level, with a sine's offset."""
+    text, count = re.subn(r"(?m)^(VIN\s+src\s+)cm(\s+dc\s+)0\b", rf"\g<1>0\g<2>{level:g}", text)
     if count != 1:
-        raise WindowError("the bench has no single 'VIN src 0 dc 1.0' source")
-    return re.sub(r"sin\(1\.0\s", f"sin({level:g} ", text)
+        raise WindowError("the bench has no single 'VIN src cm dc 0' source")
+    return re.sub(r"sin\(0\s", f"sin({level:g} ", text)
 
 
 def run(bench, header, netlist, code, level, folder):

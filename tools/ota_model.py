@@ -58,7 +58,7 @@ def operating_point(header, netlist, folder, code=kit.MID_CODE):
     for node in NODES:
         target = "vin" if node == "vin" else f"xdut.{node}"
         control += [f"let op_{node} = v({target})", f"print op_{node}"]
-    deck = kit.fixture_deck(header, netlist, "VIN   src   0 dc 1.0", control, code)
+    deck = kit.fixture_deck(header, netlist, "VIN   src   cm dc 0", control, code)
     log = kit.run(deck, folder, name="op")
     found = kit.figures(log)
     point = {}
