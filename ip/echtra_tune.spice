@@ -80,7 +80,7 @@ XWBN  nbias pdb   iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 XWBP  nbias pd    iref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XWBD  nbias pd    vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
-* Iref' = 3.5 iref, fourteen units, sunk from X
+* Iref' = 1.75 iref, seven units, sunk from X
 XMOA  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMOB  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMOC  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
@@ -88,13 +88,6 @@ XMOD  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.
 XMOE  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMOF  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMOG  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMOH  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMOI  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMOJ  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMOK  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMOL  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMOM  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMON  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMDA  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMDB  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMDC  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
@@ -102,13 +95,6 @@ XMDD  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 XMDE  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMDF  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XMDG  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMDH  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMDI  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMDJ  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMDK  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMDL  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMDM  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMDN  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
 * --------------------------------------------------------------------------------------------------
 * Bias lines
@@ -163,45 +149,34 @@ XMCE  vcp   nbias nc   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.
 * --------------------------------------------------------------------------------------------------
 * Replica
 * --------------------------------------------------------------------------------------------------
-* four copies of the OTA's element on each side, so the replica's own mismatch, which the loop
-* copies into every G, averages over four; the cascode gates come in on vbr, joined to vb at the
+* two copies of the OTA's element on each side, so the replica's own mismatch, which the loop
+* copies into every G, averages over two; the cascode gates come in on vbr, joined to vb at the
 * top level, so the loop can be broken there
 
 * non-inverting side at vp, under the mirror's diode; inverting side at vn, drawn from X
 XRPA  rmir  vp    vbr  vbc vss echtra_element
 XRPB  rmir  vp    vbr  vbc vss echtra_element
-XRPC  rmir  vp    vbr  vbc vss echtra_element
-XRPD  rmir  vp    vbr  vbc vss echtra_element
 XRNA  x     vn    vbr  vbc vss echtra_element
 XRNB  x     vn    vbr  vbc vss echtra_element
-XRNC  x     vn    vbr  vbc vss echtra_element
-XRND  x     vn    vbr  vbc vss echtra_element
 
-* mirror at the OTAs' densities, four 720 um2 lower devices a side for matching
+* mirror at the OTAs' densities, two 720 um2 lower devices a side for matching
 XRL1A rpin  rmir  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 nf=1
 XRL1B rpin  rmir  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 nf=1
-XRL1C rpin  rmir  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 nf=1
-XRL1D rpin  rmir  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 nf=1
 XRL2A rpo   rmir  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 nf=1
 XRL2B rpo   rmir  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 nf=1
-XRL2C rpo   rmir  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 nf=1
-XRL2D rpo   rmir  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=6 ad=34.8 as=34.8 pd=240.58 ps=240.58 nf=1
 XRC1A rmir  vcp   rpin vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
 XRC1B rmir  vcp   rpin vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
-XRC1C rmir  vcp   rpin vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
-XRC1D rmir  vcp   rpin vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
 XRC2A x     vcp   rpo  vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
 XRC2B x     vcp   rpo  vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
-XRC2C x     vcp   rpo  vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
-XRC2D x     vcp   rpo  vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=1 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
 
 * --------------------------------------------------------------------------------------------------
 * Loop
 * --------------------------------------------------------------------------------------------------
 * The op-amp holds X at the replica mirror's diode node rmir, and Rx returns X there, so both
 * sides of that mirror sit at one drain voltage at every corner. Rx keeps X from being a second
-* integrator, and at 9 kOhm holds the op-amp offset's share of Iref' near 0.3% a millivolt.
-XRX   x     rmir  vss      sky130_fd_pr__res_high_po_0p35 l=8.08
+* integrator. The op-amp's offset over Rx returns into the diode node and counts twice, so at
+* 18 kOhm it moves G by about 0.64% a millivolt.
+XRX   x     rmir  vss      sky130_fd_pr__res_high_po_0p35 l=17.77
 XOP   rmir  x     vb   vbl nbias pbias hold holdb vdd vss echtra_opamp
 
 .ends echtra_tune
