@@ -27,8 +27,8 @@ VTONE src   mix sin(0 0.1 200k)
 VBLK  mix   cm  sin(0 0.1 4meg)
 
 .control
-save v(vout) v(xdut.vb) v(xdut.xtune.xrpa.s)
+save v(vout) v(xdut.vb)
 tran 2n 60u 0 5n
-wrdata function.dat v(vout) v(xdut.vb) v(xdut.xtune.xrpa.s)
+wrdata function.dat v(vout) v(xdut.vb)
 .endc
 .end

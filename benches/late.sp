@@ -22,11 +22,11 @@ VIN   src   cm 0
 
 * Trapezoidal integration stops with 'timestep too small' at ss while every bias is off, so this
 * bench integrates with gear, which has no such trouble and damps no mode that matters at 1 MHz.
-.option method=gear
+.option method=gear reltol=1e-4
 
 .control
-save v(xdut.vb) v(xdut.xtune.xrpa.s)
+save v(xdut.vb)
 tran 2n 80u 0 10n
-wrdata late.dat v(xdut.vb) v(xdut.xtune.xrpa.s)
+wrdata late.dat v(xdut.vb)
 .endc
 .end

@@ -1,6 +1,6 @@
 * ECHTRA pd: power-down current and wake-up
 * ==================================================================================================
-* pd.sp  Power-down from 20 us to 120 us, then wake-up
+* pd.sp  Supply current in power-down, from 20 us
 * ==================================================================================================
 
 .include fixture.spice
@@ -17,16 +17,16 @@ VT2   t2s   0 pwl(0 0 1u {vdd*bit2})
 VT3   t3s   0 pwl(0 0 1u {vdd*bit3})
 VT4   t4s   0 pwl(0 0 1u {vdd*bit4})
 VT5   t5s   0 pwl(0 0 1u {vdd*bit5})
-VPD   pds   0 pwl(0 0 20u 0 20.1u {vdd} 120u {vdd} 120.1u 0)
+VPD   pds   0 pwl(0 0 20u 0 20.1u {vdd})
 VIN   src   cm 0
 
 * Gear, as in late.sp: with every bias off, trapezoidal integration stalls at ss.
 .option method=gear
 
 .control
-save i(VDD) i(VREF) v(xdut.vb) v(xdut.vo)
-tran 10n 160u 0 50n
+save i(VDD) i(VREF)
+tran 10n 120u 0 50n
 let supply = -i(VDD) - i(VREF)
-wrdata pd.dat supply v(xdut.vb) v(xdut.vo)
+wrdata pd.dat supply
 .endc
 .end

@@ -21,7 +21,16 @@ RAMP_END       = 1e-6
 LATE_END       = 21e-6
 SETTLE_BAND    = 0.01
 PD_WINDOW      = (100e-6, 119e-6)
-PD_FALL        = 120e-6
+
+# vb to 0.1% and the outputs to 1 mV, each final value the mean of a window well after its row's
+# deadline
+VB_BAND        = 1e-3
+OUT_BAND       = 1e-3
+RAMPS          = {"startup": (1e-6, (60e-6, 80e-6)), "startup_slow": (100e-6, (160e-6, 180e-6))}
+WAKE_FALL      = 5e-6
+WAKE_WINDOW    = (40e-6, 60e-6)
+LATE_WINDOW    = (60e-6, 80e-6)
+PD_OP_MAX_UA   = 5.0
 
 
 def folder():
@@ -71,25 +80,78 @@ def tran(where):
                                                                   harmonic=harmonic, periods=2))
 
 
-def settling(data, start):
-    """vb and the replica's Vds1, each to 1% of its final value."""
-    show("settle_us", 1e6 * measure.settle_time(data["x"], data["vb"], start, SETTLE_BAND))
-    show("vds1_settle_us", 1e6 * measure.settle_time(data["x"], data["vds1"], start, SETTLE_BAND))
+def settled(name, data, node, start, window, relative=None, band=None):
+    """Time from start until a node stays within its band of the mean over a late window."""
+    final = measure.window_mean(data["x"], data[node], *window)
+    width = relative * abs(final) if relative is not None else band
+    show(name, 1e6 * measure.settle_to(data["x"], data[node], start, width, final))
+    return final
+
+
+def asserted_level(signal):
+    top = float(np.max(signal))
+    if not top > 0:
+        raise measure.MeasureError("hold never rises")
+    return top
 
 
 def function(where):
-    data = measure.read_wrdata(where / "function.dat", ["vout", "vb", "vds1"])
+    data = measure.read_wrdata(where / "function.dat", ["vout", "vb"])
     time = data["x"]
 
     # the 4 MHz blocker is the 20th multiple of the 200 kHz tone, so one coherent DFT takes both
     blocker = measure.harmonic_dbc(time, data["vout"], TONE_HZ, harmonic=round(BLOCKER_HZ / TONE_HZ),
                                    periods=2)
     show("reject_db", -blocker)
-    settling(data, RAMP_END)
+    show("settle_us", 1e6 * measure.settle_time(time, data["vb"], RAMP_END, SETTLE_BAND))
 
 
 def late(where):
-    settling(measure.read_wrdata(where / "late.dat", ["vb", "vds1"]), LATE_END)
+    data = measure.read_wrdata(where / "late.dat", ["vb"])
+    settled("vb_settle_us", data, "vb", LATE_END, LATE_WINDOW, relative=VB_BAND)
+
+
+def ramp(where, bench):
+    """vb's and the supply current's peaks over their final values, and settling, after a ramp."""
+    data = measure.read_wrdata(where / f"{bench}.dat", ["vb", "vout", "hold", "supply"])
+    end, window = RAMPS[bench]
+    vb = settled("vb_settle_us", data, "vb", end, window, relative=VB_BAND)
+    settled("vout_settle_us", data, "vout", end, window, band=OUT_BAND)
+    supply = measure.window_mean(data["x"], data["supply"], *window)
+    if not supply > 0:
+        raise measure.MeasureError("final supply current is not positive")
+    show("vb_over_mv", 1e3 * (measure.peak_after(data["x"], data["vb"], 0.0) - vb))
+    show("supply_peak_ratio", measure.peak_after(data["x"], data["supply"], 0.0) / supply)
+    show("supply_ua", 1e6 * supply)
+    hold = measure.window_mean(data["x"], data["hold"], *window)
+    if abs(hold) > 0.1:
+        raise measure.MeasureError(f"hold is still asserted at {hold:.3g} V at the end")
+    show("hold_edges", measure.crossings(data["x"], data["hold"], 0.5 * asserted_level(data["hold"])))
+
+
+def startup(where):
+    ramp(where, "startup")
+
+
+def startup_slow(where):
+    ramp(where, "startup_slow")
+
+
+def wake(where):
+    """Wake-up from the powered-down operating point: hold's edges and each net's settling."""
+    found = kit.figures((where / "run.log").read_text())
+    hold_op, supply_op = found.get("op_hold_v"), found.get("op_supply_ua")
+    if hold_op is None or supply_op is None:
+        raise measure.MeasureError("run.log holds no powered-down operating point")
+    if not supply_op < PD_OP_MAX_UA:
+        raise measure.MeasureError(f"the operating point draws {supply_op:.4g} uA, not power-down")
+    data = measure.read_wrdata(where / "wake.dat", ["vb", "vo", "vout", "hold"])
+    if not hold_op > 0.5 * asserted_level(data["hold"]):
+        raise measure.MeasureError(f"hold is {hold_op:.3g} V at the operating point, not asserted")
+    show("hold_edges", measure.crossings(data["x"], data["hold"], 0.5 * hold_op))
+    settled("vb_us", data, "vb", WAKE_FALL, WAKE_WINDOW, relative=VB_BAND)
+    settled("vo_us", data, "vo", WAKE_FALL, WAKE_WINDOW, band=OUT_BAND)
+    settled("vout_us", data, "vout", WAKE_FALL, WAKE_WINDOW, band=OUT_BAND)
 
 
 def refs(where):
@@ -106,10 +168,8 @@ def refs(where):
 
 
 def pd(where):
-    data = measure.read_wrdata(where / "pd.dat", ["supply", "vb", "vo"])
+    data = measure.read_wrdata(where / "pd.dat", ["supply"])
     show("i_pd_ua", 1e6 * measure.window_mean(data["x"], data["supply"], *PD_WINDOW), 4)
-    show("wake_vb_us", 1e6 * measure.settle_time(data["x"], data["vb"], PD_FALL, SETTLE_BAND))
-    show("wake_vo_us", 1e6 * measure.settle_time(data["x"], data["vo"], PD_FALL, SETTLE_BAND))
 
 
 def noise(where):
@@ -137,6 +197,7 @@ def noise(where):
 
 
 BENCHES = {"ac": ac, "core": core, "tran": tran, "function": function, "late": late,
+           "startup": startup, "startup_slow": startup_slow, "wake": wake,
            "noise": noise, "refs": refs, "pd": pd}
 
 

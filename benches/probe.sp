@@ -14,13 +14,13 @@ VIN   src   0 1.0
 op
 
 * replica chord over dV, per element
-let ip = @m.xdut.xtune.xrpa.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xtune.xrpa.xm1b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xtune.xrpb.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xtune.xrpb.xm1b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xtune.xrpc.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xtune.xrpc.xm1b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xtune.xrpd.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xtune.xrpd.xm1b.msky130_fd_pr__nfet_01v8_lvt[id]
-let in = @m.xdut.xtune.xrna.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xtune.xrna.xm1b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xtune.xrnb.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xtune.xrnb.xm1b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xtune.xrnc.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xtune.xrnc.xm1b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xtune.xrnd.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xtune.xrnd.xm1b.msky130_fd_pr__nfet_01v8_lvt[id]
+let ip = @m.xdut.xtune.xrpa.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xtune.xrpa.xm1b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xtune.xrpb.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xtune.xrpb.xm1b.msky130_fd_pr__nfet_01v8_lvt[id]
+let in = @m.xdut.xtune.xrna.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xtune.xrna.xm1b.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xtune.xrnb.xm1a.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xtune.xrnb.xm1b.msky130_fd_pr__nfet_01v8_lvt[id]
 let dv_mv = 1e3*(v(xdut.xtune.vp) - v(xdut.xtune.vn))
-let g_replica_us = 1e9*(ip - in)/(4*dv_mv)
+let g_replica_us = 1e9*(ip - in)/(2*dv_mv)
 
 * Iref' into X
-let iref_x_ua = 1e6*(@m.xdut.xtune.xmda.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmdb.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmdc.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmdd.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmde.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmdf.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmdg.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmdh.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmdi.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmdj.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmdk.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmdl.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmdm.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmdn.msky130_fd_pr__nfet_01v8[id])
+let iref_x_ua = 1e6*(@m.xdut.xtune.xmda.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmdb.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmdc.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmdd.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmde.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmdf.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xtune.xmdg.msky130_fd_pr__nfet_01v8[id])
 
 * bias nodes
 let vb_v = v(xdut.vb)

@@ -28,11 +28,14 @@ XMT   tail vbl  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58
 * --------------------------------------------------------------------------------------------------
 * 25 uA at the load's density, so o1 sits at d1 (no systematic offset): the sink's 30 uA less the
 * 5 uA that vbc returns into vb
-XM6A  out  o1   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XM6B  out  o1   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XM6C  out  o1   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XM6D  out  o1   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XM6E  out  o1   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XM6A  out  o1   s6   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XM6B  out  o1   s6   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XM6C  out  o1   s6   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XM6D  out  o1   s6   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XM6E  out  o1   s6   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+
+* off while hold is asserted, so the preset output stage does not run into vb's clamp
+XM6S  s6   hold vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 
 * twelve self-cascoded bias units, 30 uA; their output resistance keeps the second stage's gain
 XM7A  n7   nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1

@@ -28,83 +28,120 @@ XRM6  cm5   cmf  vss  sky130_fd_pr__res_high_po_0p35 l=49.3
 XWMF  cmf   pdb  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
 * --------------------------------------------------------------------------------------------------
-* Power-down and reference detectors
+* Power-down, supply and reference detectors
 * --------------------------------------------------------------------------------------------------
-XLPN  pdb   pd    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XLPP  pdb   pd    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XLPN  pdb   pd    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XLPP  pdb   pd    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
-* vref and iref present: each detector pulls its node low against a weak pull-up, which pd opens.
-* The vref detector sits on the 4/6 tap, so hold lasts until vref is high enough (0.8 to 1.0 V)
-* for the replica to carry Iref'. Each pull-up is two 0.42/16 in series, because no pfet_01v8
-* model bin reaches a longer single device.
-XLVN  nv    cm2   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XLVP  nv    vss   pv1  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XLVQ  pv1   vss   pv   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XLVS  pv    pd    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XLIN  ni    iref  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XLIP  ni    vss   pi1  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XLIQ  pi1   vss   pi   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XLIS  pi    pd    vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* Supply: nd falls once 0.52 vdd passes the iref pin, whose diode voltage moves only 0.75 to 0.81 V
+* over the corners, so once vdd passes 1.44 to 1.56 V, where every mirror conducts. The tail's
+* 2.5 uA into XLDC then delays the fall by about 1 us, so a fast ramp has ended before the loop is
+* released. pd opens the string at the top, so it draws nothing then. The vref comparator below
+* shares the string's half-vdd tap.
+XLDS  vdt   pd    vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XRD1  vdt   vq    vss      sky130_fd_pr__res_high_po_0p35 l=413
+XRD2  vq    vh    vss      sky130_fd_pr__res_high_po_0p35 l=16
+XRD3  vh    vss   vss      sky130_fd_pr__res_high_po_0p35 l=430
+XLDA  nd    vq    dt    vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XLDB  dd    iref  dt    vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XLDD  dd    dd    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XLDE  nd    dd    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XLDT  dtb   iref  vss   vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XLDW  dtm   pdb   dtb   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XLDU  dt    iref  dtm   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XLDC  vdd   nd    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=12 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+XLDH  nd    pdb   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* Hysteresis: once released, holdb sinks half a unit (1.25 uA) from nd, so the comparator must
+* swing about 40 mV (80 mV of vdd) to assert hold again, and a 20 mV bump of the iref pin as the
+* loop starts cannot bring hold back while nd crosses the gate's threshold.
+XLDK  nd    holdb dk    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XLDM  dk    iref  vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
-* holdb = nor(nv, ni, pd), hold = not holdb. hold is also a port: at the top level it drives the
-* core's and the buffer's pull-downs, so that v1, vo and vout sit at vss, and do not drift up on
-* leakage, in power-down and whenever a reference is missing.
-XLN1  holdb nv    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XLN2  holdb ni    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XLN3  holdb pd    vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XLP1  h1    nv    vdd  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XLP2  h2    ni    h1   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XLP3  holdb pd    h2   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XLHN  hold  holdb vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XLHP  hold  holdb vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* vref: present once vcm (5/6 of vref) passes vh, that is vref above 0.6 vdd (1.02 to 1.14 V),
+* which clears the replica's triode limit at every corner. The comparator's tail is a reference
+* unit cut in power-down, and XLVH holds nv high then, so that nv falls once at every wake-up.
+XLCA  nv    vcm   ct    vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XLCB  cd    vh    ct    vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XLCC  cd    cd    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XLCD  nv    cd    vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XLCT  ctb   iref  vss   vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XLCS  ctm   pdb   ctb   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XLCU  ct    iref  ctm   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XLVH  nv    pdb   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* the same hysteresis, about 40 mV of vcm (50 mV of vref)
+XLVK  nv    holdb vk    vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XLVM  vk    iref  vss   vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+
+* iref: the pin's diode voltage pulls ni low against a weak pull-up, which pd opens. Each pull-up
+* is two 0.42/16 in series, because no pfet_01v8 model bin reaches a longer single device.
+XLIN  ni    iref  vss   vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XLIP  ni    vss   pi1   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XLIQ  pi1   vss   pi    vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XLIS  pi    pd    vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+
+* holdb = nor(nv, ni, nd, pd), hold = not holdb. hold is asserted from the start of a supply
+* ramp, because its own pull-up is lvt and conducts well before the series pull-ups of holdb can.
+* At the top level hold also drives the core's and the buffer's pull-downs, so v1, vo and vout sit
+* at vss while it is asserted.
+XLN1  holdb nv    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XLN2  holdb ni    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XLN3  holdb nd    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XLN4  holdb pd    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XLP1  h1    nv    vdd   vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XLP2  h2    ni    h1    vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XLP3  h3    nd    h2    vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XLP4  holdb pd    h3    vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XLHN  hold  holdb vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XLHP  hold  holdb vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * vb held at vss while hold is asserted
-XWHB  vb    hold  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XWHB  vb    hold  vss   vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * --------------------------------------------------------------------------------------------------
 * Reference
 * --------------------------------------------------------------------------------------------------
 * iref is a self-cascoded diode at every moment: four units of 4/8 under 4/2, both gates on the
-* pin. Each copy below is the same two-device unit with its gates on nbias, which pd cuts from
-* iref and pulls to vss.
-XMRA  nr    iref  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMRB  nr    iref  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMRC  nr    iref  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMRD  nr    iref  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMSA  iref  iref  nr   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMSB  iref  iref  nr   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMSC  iref  iref  nr   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMSD  iref  iref  nr   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-
-XWBN  nbias pdb   iref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XWBP  nbias pd    iref vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XWBD  nbias pd    vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* pin. Each copy below is the same two-device unit with its gates on iref, which keeps its level in
+* power-down, so that waking moves no pin. pd cuts each copy between its two devices instead, and
+* the reference's own switch XWR, always on, matches their drop.
+XMRA  nrb   iref  vss   vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMRB  nrb   iref  vss   vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMRC  nrb   iref  vss   vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMRD  nrb   iref  vss   vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMSA  iref  iref  nr    vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMSB  iref  iref  nr    vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMSC  iref  iref  nr    vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMSD  iref  iref  nr    vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XWR   nr    vdd   nrb   vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
 * Iref' = 1.75 iref, seven units, sunk from X
-XMOA  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMOB  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMOC  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMOD  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMOE  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMOF  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMOG  no    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMDA  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMDB  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMDC  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMDD  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMDE  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMDF  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMDG  x     nbias no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMOA  nob   iref  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMOB  nob   iref  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMOC  nob   iref  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMOD  nob   iref  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMOE  nob   iref  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMOF  nob   iref  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMOG  nob   iref  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMDA  x     iref  no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMDB  x     iref  no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMDC  x     iref  no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMDD  x     iref  no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMDE  x     iref  no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMDF  x     iref  no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMDG  x     iref  no   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XWO   no    pdb   nob   vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 ad=2.03 as=2.03 pd=14.58 ps=14.58 nf=1
 
 * --------------------------------------------------------------------------------------------------
 * Bias lines
 * --------------------------------------------------------------------------------------------------
 * PMOS master: two units (5 uA) into a pfet_01v8_lvt diode at the op-amp output stage's density
-XMPA  np    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMPB  np    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMQA  pbias nbias np   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMQB  pbias nbias np   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMPA  npb   iref  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMPB  npb   iref  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMQA  pbias iref  np   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMQB  pbias iref  np   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XWP   np    pdb   npb   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 XMPD  pbias pbias vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XWPU  pbias pdb   vdd   vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * vbl: two PMOS copies (10 uA) into four 2/1 diodes at 1.25 uA a square, vdsat near 0.1 V, for
 * the sinks that sit low (op-amp tail, buffer)
@@ -127,23 +164,26 @@ XRVC  vbc   vb    vss      sky130_fd_pr__res_high_po_0p35 l=55.3
 * hangs from the tap is fed by an equal current from above, so the divider sees no load and the
 * VSD holds its ratio at every resistor corner.
 XMVD  vd    vd    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58 nf=1
-XMVA  nvd   nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMVB  nvd   nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMVC  nvd   nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMVE  nvd   nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMVF  vd    nbias nvd  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMVG  vd    nbias nvd  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMVH  vd    nbias nvd  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMVI  vd    nbias nvd  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMVA  nvdb  iref  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMVB  nvdb  iref  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMVC  nvdb  iref  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMVE  nvdb  iref  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMVF  vd    iref  nvd  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMVG  vd    iref  nvd  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMVH  vd    iref  nvd  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMVI  vd    iref  nvd  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XWV   nvd   pdb   nvdb  vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XRV1  vdd   vtap  vss      sky130_fd_pr__res_high_po_0p35 l=79.4
 XRV2  vtap  vd    vss      sky130_fd_pr__res_high_po_0p35 l=119.6
 XMVK  vcp   vcp   vtap vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 XMWD  pw    pw    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 XMVT  vtap  pw    vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
-XMWA  nw    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMWE  pw    nbias nw   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMCA  nc    nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XMCE  vcp   nbias nc   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMWA  nwb   iref  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMWE  pw    iref  nw   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XWW   nw    pdb   nwb   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XMCA  ncb   iref  vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XMCE  vcp   iref  nc   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XWC   nc    pdb   ncb   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 
 * --------------------------------------------------------------------------------------------------
@@ -177,6 +217,13 @@ XRC2B x     vcp   rpo  vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=1 ad=23.2 as=23.2
 * integrator. The op-amp's offset over Rx returns into the diode node and counts twice, so at
 * 18 kOhm it moves G by about 0.64% a millivolt.
 XRX   x     rmir  vss      sky130_fd_pr__res_high_po_0p35 l=17.77
-XOP   rmir  x     vb   vbl nbias pbias hold holdb vdd vss echtra_opamp
+* Preset of the op-amp's first stage: a diode at its output stage's density (5 uA an 8/8), fed
+* 0.26 uA by a tenth of a unit that stays on in power-down, so pre keeps its working level however
+* long the power-down lasts.
+XMZA  nz    iref  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMZB  pre   iref  nz    vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XMZD  pre   pre   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+
+XOP   rmir  x     vb   vbl iref  pre   hold holdb vdd vss echtra_opamp
 
 .ends echtra_tune

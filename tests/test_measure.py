@@ -14,7 +14,8 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 from measure import (MeasureError, average_power, cutoff, gain_at, harmonic_dbc,  # noqa: E402
-                     read_wrdata, resonance, settle_time, trim_search, window_mean, worst)
+                     read_wrdata, resonance, settle_time, trim_search, window_mean, worst,
+                     settle_to, peak_after, crossings)
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -408,6 +409,66 @@ def test_settle_start_after_record():
     time, signal = step_record(0.0, 1.0)
     with pytest.raises(MeasureError, match="before t_start"):
         settle_time(time, signal, 5e-6)
+
+
+def test_settle_to_absolute_band():
+    time, signal = step_record(0.0, 0.5)
+    found = settle_to(time, signal, T_STEP, 1e-3, 0.5)
+    assert found == pytest.approx(TAU * math.log(500), rel=1e-3)
+
+
+def test_settle_to_falling_and_rising_agree():
+    time, rising = step_record(0.0, 0.5)
+    _, falling = step_record(1.0, 0.5)
+    assert settle_to(time, rising, T_STEP, 1e-3, 0.5) == pytest.approx(
+        settle_to(time, falling, T_STEP, 1e-3, 0.5), rel=1e-3)
+
+
+def test_settle_to_band_twice_as_wide_is_faster():
+    time, signal = step_record(0.0, 0.5)
+    narrow = settle_to(time, signal, T_STEP, 1e-3, 0.5)
+    wide = settle_to(time, signal, T_STEP, 2e-3, 0.5)
+    assert narrow - wide == pytest.approx(TAU * math.log(2), rel=1e-3)
+
+
+def test_settle_to_wrong_final_fails():
+    time, signal = step_record(0.0, 0.5)
+    with pytest.raises(MeasureError):
+        settle_to(time, signal, T_STEP, 1e-3, 0.51)
+
+
+def test_settle_to_garbled_input_fails():
+    time, signal = step_record(0.0, 0.5)
+    signal[100] = float("nan")
+    with pytest.raises(MeasureError, match="NaN"):
+        settle_to(time, signal, T_STEP, 1e-3, 0.5)
+    with pytest.raises(MeasureError, match="band"):
+        settle_to(time, step_record(0.0, 0.5)[1], T_STEP, 0.0, 0.5)
+
+
+def test_peak_after_sees_overshoot_only_after_start():
+    time = np.linspace(0, 10e-6, 10001)
+    signal = np.where(time < 2e-6, 0.9, 0.6) + 0.05 * np.exp(-(time - 5e-6) ** 2 / 1e-13)
+    assert peak_after(time, signal, 3e-6) == pytest.approx(0.65, abs=1e-4)
+    assert peak_after(time, signal, 0.0) == pytest.approx(0.9, abs=1e-4)
+
+
+def test_crossings_counts_each_edge():
+    time = np.linspace(0, 10e-6, 10001)
+    once = np.where(time < 5e-6, 1.8, 0.0)
+    glitch = once.copy()
+    glitch[(time > 6e-6) & (time < 6.3e-6)] = 1.8
+    assert crossings(time, once, 0.9) == 1
+    assert crossings(time, glitch, 0.9) == 3
+    assert crossings(time, glitch, 0.9, t_start=5.5e-6) == 2
+    assert crossings(time, 1.8 - glitch, 0.9) == 3
+
+
+def test_crossings_garbled_input_fails():
+    with pytest.raises(MeasureError):
+        crossings([0.0, 1.0], [0.0], 0.5)
+    with pytest.raises(MeasureError, match="level"):
+        crossings([0.0, 1.0], [0.0, 1.0], float("nan"))
 
 
 def test_settle_zero_final():

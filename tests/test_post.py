@@ -132,10 +132,10 @@ def rising(time, final, start, settle):
     return value
 
 
-def function_record(tone, blocker, settle, vds1_settle=3e-6):
+def function_record(tone, blocker, settle):
     time = np.linspace(0, 60e-6, 60001)
     vout = 0.5 + tone * np.sin(2 * math.pi * 200e3 * time) + blocker * np.sin(2 * math.pi * 4e6 * time)
-    return time, vout, rising(time, 0.7, 1e-6, settle), rising(time, 0.12, 1e-6, vds1_settle)
+    return time, vout, rising(time, 0.7, 1e-6, settle)
 
 
 @pytest.mark.parametrize("tone, blocker", [(0.1, 0.01), (0.01, 0.1)])
@@ -146,18 +146,17 @@ def test_function_rejection_keeps_its_sign(tmp_path, tone, blocker):
     assert figures["reject_db"] == pytest.approx(20 * math.log10(tone / blocker), abs=0.05)
 
 
-@pytest.mark.parametrize("settle, vds1_settle", [(8e-6, 3e-6), (3e-6, 8e-6)])
-def test_function_settling_times(tmp_path, settle, vds1_settle):
-    write_pairs(tmp_path / "function.dat", *function_record(0.1, 0.01, settle, vds1_settle))
+@pytest.mark.parametrize("settle", [3e-6, 8e-6])
+def test_function_settling_time(tmp_path, settle):
+    write_pairs(tmp_path / "function.dat", *function_record(0.1, 0.01, settle))
     code, figures, _ = post("function", tmp_path)
     assert code == 0
     assert figures["settle_us"] == pytest.approx(settle * 1e6, rel=0.01)
-    assert figures["vds1_settle_us"] == pytest.approx(vds1_settle * 1e6, rel=0.01)
 
 
-def test_function_without_vds1_fails(tmp_path):
-    time, vout, vb, _ = function_record(0.1, 0.01, 5e-6)
-    write_pairs(tmp_path / "function.dat", time, vout, vb)
+def test_function_without_vb_fails(tmp_path):
+    time, vout, _ = function_record(0.1, 0.01, 5e-6)
+    write_pairs(tmp_path / "function.dat", time, vout)
     code, figures, error = post("function", tmp_path)
     assert code == 1 and not figures and "columns" in error
 
@@ -167,20 +166,20 @@ def test_function_without_vds1_fails(tmp_path):
 # --------------------------------------------------------------------------------------------------
 
 def test_late_settles_from_the_references(tmp_path):
-    # Settling counts from 21 us, when the last reference has arrived, not from the supply.
+    # settling counts from 21 us, when the last reference has arrived, to 0.1% of vb
     time = np.linspace(0, 80e-6, 80001)
-    write_pairs(tmp_path / "late.dat", time, rising(time, 0.7, 21e-6, 4e-6),
-                rising(time, 0.12, 21e-6, 9e-6))
+    vb = 0.7 - 0.7 * np.exp(-np.maximum(time - 21e-6, 0) / 1e-6)
+    vb[time < 21e-6] = 0
+    write_pairs(tmp_path / "late.dat", time, vb)
     code, figures, _ = post("late", tmp_path)
     assert code == 0
-    assert figures["settle_us"] == pytest.approx(4.0, rel=0.01)
-    assert figures["vds1_settle_us"] == pytest.approx(9.0, rel=0.01)
+    assert figures["vb_settle_us"] == pytest.approx(math.log(1000), rel=0.01)
 
 
 def test_late_that_never_settles_fails(tmp_path):
     time = np.linspace(0, 80e-6, 80001)
-    vds1 = 0.12 + 0.01 * np.sin(2 * math.pi * 1e5 * time)
-    write_pairs(tmp_path / "late.dat", time, rising(time, 0.7, 21e-6, 4e-6), vds1)
+    vb = 0.7 + 0.01 * np.sin(2 * math.pi * 1e5 * time)
+    write_pairs(tmp_path / "late.dat", time, vb)
     code, _, error = post("late", tmp_path)
     assert code == 1 and "settle" in error
 
@@ -262,31 +261,101 @@ def test_refs_without_a_usable_case_fails(tmp_path, log):
 # pd
 # --------------------------------------------------------------------------------------------------
 
-def waking(time, final, start, settle):
-    """0 V until start, then final, within 1% of it at start + settle."""
-    value = final * (1 - np.exp(-(time - start) / (settle / math.log(100))))
-    return np.where(time < start, 0.0, value)
+def pd_record(supply_pd):
+    time = np.linspace(0, 120e-6, 12001)
+    supply = np.where(time > 20.1e-6, supply_pd, 300e-6)
+    return time, supply
 
 
-def pd_record(supply_pd, vb_settle, vo_settle):
-    time = np.linspace(0, 160e-6, 16001)
-    supply = np.where((time > 20.1e-6) & (time < 120e-6), supply_pd, 300e-6)
-    return time, supply, waking(time, 0.7, 120e-6, vb_settle), waking(time, 1.0, 120e-6, vo_settle)
-
-
-@pytest.mark.parametrize("vb_settle, vo_settle", [(2e-6, 6e-6), (6e-6, 2e-6)])
-def test_pd_current_and_wake_up(tmp_path, vb_settle, vo_settle):
-    write_pairs(tmp_path / "pd.dat", *pd_record(0.4e-6, vb_settle, vo_settle))
+def test_pd_current(tmp_path):
+    write_pairs(tmp_path / "pd.dat", *pd_record(0.4e-6))
     code, figures, _ = post("pd", tmp_path)
     assert code == 0
     assert figures["i_pd_ua"] == pytest.approx(0.4, rel=1e-3)
-    assert figures["wake_vb_us"] == pytest.approx(vb_settle * 1e6, rel=0.01)
-    assert figures["wake_vo_us"] == pytest.approx(vo_settle * 1e6, rel=0.01)
 
 
 def test_pd_record_cut_short_fails(tmp_path):
-    time, supply, vb, vo = pd_record(0.4e-6, 2e-6, 6e-6)
+    time, supply = pd_record(0.4e-6)
     keep = time < 110e-6
-    write_pairs(tmp_path / "pd.dat", time[keep], supply[keep], vb[keep], vo[keep])
+    write_pairs(tmp_path / "pd.dat", time[keep], supply[keep])
     code, figures, error = post("pd", tmp_path)
     assert code == 1 and not figures and "record" in error
+
+
+# --------------------------------------------------------------------------------------------------
+# startup and wake
+# --------------------------------------------------------------------------------------------------
+
+def ramp_record(end, vb_over, edges=2):
+    """vb overshoots by vb_over after the ramp and settles, hold rises with vdd and falls once."""
+    time = np.linspace(0, end + 80e-6, 40001)
+    after = np.maximum(time - end, 0)
+    vb = np.where(time < end, 0.0, 0.6 + vb_over * np.exp(-after / 1e-6))
+    vout = np.where(time < end, 0.0, 0.9 - 0.9 * np.exp(-after / 2e-6))
+    hold = np.where(time < end, 1.8 * time / end, 0.0)
+    if edges == 4:
+        hold[(time > end + 0.5e-6) & (time < end + 0.6e-6)] = 1.8
+    supply = np.where(time < end, 300e-6 * time / end, 300e-6 * (1 + 0.1 * np.exp(-after / 1e-6)))
+    return time, vb, vout, hold, supply
+
+
+def test_startup_figures(tmp_path):
+    write_pairs(tmp_path / "startup.dat", *ramp_record(1e-6, 0.02))
+    code, figures, error = post("startup", tmp_path)
+    assert code == 0, error
+    assert figures["vb_over_mv"] == pytest.approx(20, rel=0.01)
+    assert figures["supply_peak_ratio"] == pytest.approx(1.1, rel=0.01)
+    assert figures["vb_settle_us"] == pytest.approx(math.log(0.02 / 0.6e-3), rel=0.01)
+    assert figures["vout_settle_us"] == pytest.approx(2 * math.log(900), rel=0.01)
+    assert figures["hold_edges"] == 2
+
+
+def test_startup_glitch_counts_every_edge(tmp_path):
+    write_pairs(tmp_path / "startup_slow.dat", *ramp_record(100e-6, 0.02, edges=4))
+    code, figures, _ = post("startup_slow", tmp_path)
+    assert code == 0
+    assert figures["hold_edges"] == 4
+
+
+def test_startup_hold_left_asserted_fails(tmp_path):
+    time, vb, vout, hold, supply = ramp_record(1e-6, 0.02)
+    write_pairs(tmp_path / "startup.dat", time, vb, vout, np.full_like(time, 1.8), supply)
+    code, figures, error = post("startup", tmp_path)
+    assert code == 1 and "asserted" in error
+
+
+def wake_record(vb_settle, hold_op=1.8, supply_op=0.2):
+    time = np.linspace(0, 60e-6, 30001)
+    after = np.maximum(time - 5e-6, 0)
+    vb = np.where(time < 5e-6, 0.0, 0.6 * (1 - np.exp(-after / (vb_settle / math.log(1000)))))
+    vo = np.where(time < 5e-6, 0.0, 0.9 * (1 - np.exp(-after / 1e-6)))
+    hold = np.where(time < 5e-6, 1.8, 0.0)
+    log = f"op_hold_v = {hold_op}\nop_supply_ua = {supply_op}\n"
+    return (time, vb, vo, vo, hold), log
+
+
+def test_wake_figures(tmp_path):
+    columns, log = wake_record(4e-6)
+    write_pairs(tmp_path / "wake.dat", *columns)
+    (tmp_path / "run.log").write_text(log)
+    code, figures, error = post("wake", tmp_path)
+    assert code == 0, error
+    assert figures["hold_edges"] == 1
+    assert figures["vb_us"] == pytest.approx(4.0, rel=0.01)
+    assert figures["vo_us"] == pytest.approx(math.log(900), rel=0.01)
+
+
+def test_wake_from_a_running_operating_point_fails(tmp_path):
+    columns, log = wake_record(4e-6, supply_op=300.0)
+    write_pairs(tmp_path / "wake.dat", *columns)
+    (tmp_path / "run.log").write_text(log)
+    code, _, error = post("wake", tmp_path)
+    assert code == 1 and "power-down" in error
+
+
+def test_wake_without_operating_point_fails(tmp_path):
+    columns, _ = wake_record(4e-6)
+    write_pairs(tmp_path / "wake.dat", *columns)
+    (tmp_path / "run.log").write_text("")
+    code, _, error = post("wake", tmp_path)
+    assert code == 1 and "operating point" in error

@@ -304,6 +304,59 @@ def settle_time(time, signal, t_start, tolerance=0.01):
     return float(settled - t_start)
 
 
+def settle_to(time, signal, t_start, band, final):
+    """Time from t_start until the signal stays within an absolute band of a given final value.
+
+    The final value comes from the caller, as the mean of a window well after the deadline, so
+    that the last sample's own error does not set it. Raises when the signal leaves the band in
+    the last 5 % of the record after t_start.
+    """
+    time, signal = _pair("time", time, "signal", signal)
+    if not band > 0:
+        raise MeasureError("band must be positive")
+    if not math.isfinite(final):
+        raise MeasureError("final value is not finite")
+    if t_start >= time[-1]:
+        raise MeasureError(f"record ends at {time[-1]:g} s, before t_start {t_start:g} s")
+
+    after = time >= t_start
+    outside = np.nonzero(after & (np.abs(signal - final) > band))[0]
+    if outside.size == 0:
+        return 0.0
+    index = outside[-1]
+    if index == time.size - 1:
+        raise MeasureError(f"signal ends outside {band:g} of {final:g}")
+    error = abs(signal[index] - final)
+    next_error = abs(signal[index + 1] - final)
+    fraction = (error - band) / (error - next_error)
+    settled = time[index] + fraction * (time[index + 1] - time[index])
+
+    if settled > time[-1] - SETTLE_TAIL * (time[-1] - t_start):
+        raise MeasureError(f"signal does not settle within {band:g} of {final:g}")
+    return float(settled - t_start)
+
+
+def peak_after(time, signal, t_start):
+    """Largest value of the signal from t_start to the end of the record."""
+    time, signal = _pair("time", time, "signal", signal)
+    if t_start >= time[-1]:
+        raise MeasureError(f"record ends at {time[-1]:g} s, before t_start {t_start:g} s")
+    return float(np.max(signal[time >= t_start]))
+
+
+def crossings(time, signal, level, t_start=None):
+    """Number of times the signal crosses level, either way, from t_start on."""
+    time, signal = _pair("time", time, "signal", signal)
+    if not math.isfinite(level):
+        raise MeasureError("level is not finite")
+    if t_start is not None:
+        if t_start >= time[-1]:
+            raise MeasureError(f"record ends at {time[-1]:g} s, before t_start {t_start:g} s")
+        signal = signal[time >= t_start]
+    above = signal > level
+    return int(np.count_nonzero(above[1:] != above[:-1]))
+
+
 # --------------------------------------------------------------------------------------------------
 # Corners
 # --------------------------------------------------------------------------------------------------
