@@ -12,7 +12,7 @@ CORE_GDS := build/gds/echtra_core.gds
 OSDI     := build/model/echtra_ota.osdi
 
 .PHONY: all venv gmid layout model divider check-divider sim test pytest signoff crossings mismatch convergence \
-        margins cmwindow probe records plots clean
+        power-noise margins cmwindow probe records plots clean
 
 # signoff runs the benches' post steps with python3 from PATH, so the venv leads it
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -86,6 +86,11 @@ crossings: all
 # 60 seeds at tt and 20 at ss and ff, ac and tran; writes doc/mismatch.rst
 mismatch: all
 	$(PYTHON) tools/mismatch.py
+
+# supply current of each block from a settled transient, and noise by block and device at 85 C,
+# tt, on the schematic; writes doc/power_noise.rst
+power-noise: all
+	$(PYTHON) tools/power_noise.py
 
 # every device's VDS over its vdsat at vin 0.8, 1.0 and 1.2 V DC, at the corners and crossings;
 # writes doc/margins.rst

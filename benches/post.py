@@ -31,6 +31,7 @@ WAKE_FALL      = 5e-6
 WAKE_WINDOW    = (40e-6, 60e-6)
 LATE_WINDOW    = (60e-6, 80e-6)
 PD_OP_MAX_UA   = 5.0
+CONTRIBUTORS   = 10
 
 
 def folder():
@@ -183,17 +184,35 @@ def noise(where):
     show("vn_uvrms", vn * 1e6)
     show("dr_db", 20 * math.log10(FULL_SCALE_RMS / vn))
 
-    # device totals: integrated generators whose parent is no generator of its own
+    devices = contributors(log)
+    core = sum(power for name, power in devices.items() if ".xcore." in name)
+    show("core_share_pct", 100 * core / vn ** 2, 4)
+    ranked = sorted(devices.items(), key=lambda item: -item[1])[:CONTRIBUTORS]
+    for rank, (name, power) in enumerate(ranked, 1):
+        print(f"contributor {rank}: {name} {1e6 * math.sqrt(power):.4g} uVrms "
+              f"{100 * power / vn ** 2:.3g} %")
+
+
+def contributors(log):
+    """Each device's integrated output noise power, transistors and resistors alike."""
+    # transistors: integrated generators whose parent is no generator of its own
     found = dict((name, float(value)) for name, value in
                  re.findall(r"(?m)^onoise_total\.([\w.]+)\s*=\s*([-+\d.eE]+)", log))
     devices = {name: value ** 2 for name, value in found.items()
                if name.rpartition(".")[0] not in found}
+
+    # resistors: the kit's resistor is a body and two heads inside x0, each printed with its
+    # thermal and flicker parts, which the unsuffixed line already sums
+    for name, value in re.findall(r"(?m)^onoise_total_(r[\w.]*)\s*=\s*([-+\d.eE]+)", log):
+        if name.endswith(("_thermal", "_1overf")):
+            continue
+        device = name.rpartition(".")[0] if "." in name else name
+        device = device[:-len(".x0")] if device.endswith(".x0") else device
+        devices[device] = devices.get(device, 0.0) + float(value) ** 2
+
     if not devices:
         raise measure.MeasureError("noise.txt holds no noise contributions")
-    core = sum(power for name, power in devices.items() if ".xcore." in name)
-    show("core_share_pct", 100 * core / vn ** 2, 4)
-    for rank, (name, power) in enumerate(sorted(devices.items(), key=lambda item: -item[1])[:6], 1):
-        print(f"contributor {rank}: {name} {100 * power / vn ** 2:.3g} %")
+    return devices
 
 
 BENCHES = {"ac": ac, "core": core, "tran": tran, "function": function, "late": late,

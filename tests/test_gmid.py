@@ -117,7 +117,7 @@ def test_failed_build_keeps_old_table(capsys, tmp_path, monkeypatch):
     shutil.copy(TABLES / "nfet_01v8_lvt_tt.csv", table)
     before = table.read_text()
 
-    def broken(deck_text, folder, name="run", timeout=1800):
+    def broken(deck_text, folder, name="run"):
         raise kit.KitError("ngspice failed on sweep.sp: exit 1")
 
     monkeypatch.setattr(gmid.kit, "run", broken)

@@ -250,7 +250,7 @@ def test_bench_with_a_garbled_block_record_prints_no_figure(tmp_path, monkeypatc
         monkeypatch.setenv(name, str(value))
 
     # an operating point that parses, then block records cut short
-    def fake_run(deck, folder, name="run", timeout=1800):
+    def fake_run(deck, folder, name="run"):
         folder = Path(folder)
         folder.mkdir(parents=True, exist_ok=True)
         for record in ("ota_low.dat", "ota_high.dat", "ota_dcp.dat", "ota_dcn.dat",

@@ -201,6 +201,15 @@ onoise_total.m.xdut.xcore.xg1.xm3.msky130_fd_pr__pfet_01v8_lvt.id = {first:.6e}
 onoise_total.m.xdut.xbuf.xmf.msky130_fd_pr__nfet_01v8_lvt = {second:.6e}
 """
 
+RESISTOR_LINES = """onoise_total_r.xdut.xtune.xrm1.x0.rbody = 3.0e-05
+onoise_total_r.xdut.xtune.xrm1.x0.rbody_thermal = 3.0e-05
+onoise_total_r.xdut.xtune.xrm1.x0.rbody_1overf = 0.0
+onoise_total_r.xdut.xtune.xrm1.x0.rhead = 4.0e-05
+onoise_total_r.xdut.xtune.xrm1.x0.rhead_thermal = 4.0e-05
+onoise_total_rin = 1.0e-06
+onoise_total_rin_thermal = 1.0e-06
+"""
+
 
 @pytest.mark.parametrize("first, second", [(150e-6, 80e-6), (80e-6, 150e-6)])
 def test_noise_total_range_and_core_share(tmp_path, first, second):
@@ -211,6 +220,23 @@ def test_noise_total_range_and_core_share(tmp_path, first, second):
     assert figures["vn_uvrms"] == pytest.approx(total * 1e6, rel=1e-5)
     assert figures["dr_db"] == pytest.approx(20 * math.log10(0.4 / (2 * math.sqrt(2)) / total), abs=1e-3)
     assert figures["core_share_pct"] == pytest.approx(100 * first ** 2 / total ** 2, rel=1e-3)
+
+
+def test_noise_contributors_hold_resistors(tmp_path):
+    # the divider's unit counts once, as the sum of its body and head, at 50 uVrms
+    text = NOISE_LINES.format(total=200e-6, first=150e-6, second=20e-6) + RESISTOR_LINES
+    (tmp_path / "noise.txt").write_text(text)
+    code, _, error = post("noise", tmp_path)
+    assert code == 0, error
+    done = subprocess.run([sys.executable, str(ROOT / "benches" / "post.py"), "noise"],
+                          env=dict(os.environ, SIGNOFF_DIR=str(tmp_path)),
+                          capture_output=True, text=True)
+    ranked = [line.split()[2:4] for line in done.stdout.splitlines()
+              if line.startswith("contributor")]
+    assert ranked[0][0].endswith("xg1.xm3.msky130_fd_pr__pfet_01v8_lvt")
+    assert ranked[1] == ["r.xdut.xtune.xrm1", "50"]
+    assert ranked[-1][0] == "rin"
+    assert len(ranked) == 4
 
 
 def test_noise_without_total_fails(tmp_path):

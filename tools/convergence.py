@@ -172,7 +172,8 @@ def main(argv=None):
                 return job, {}, None
             return job, kit.run_bench(variant_deck(bench, variant, corner), folder, post=bench), None
         except (kit.KitError, ConvergenceError) as error:
-            return job, {}, str(error)
+            # the record is committed, so it names files from the project's root
+            return job, {}, str(error).replace(f"{ROOT}/", "")
 
     jobs = [("tran", corner, bench, variant) for corner in corners for bench in benches
             for variant in VARIANTS]

@@ -203,7 +203,7 @@ def retarget(header_text, temp=None, vdd=None):
     return text
 
 
-def run(deck_text, folder, name="run", timeout=1800):
+def run(deck_text, folder, name="run"):
     """Run one deck in batch mode on one thread; return its output. Fails on any error."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -212,11 +212,9 @@ def run(deck_text, folder, name="run", timeout=1800):
     deck.write_text(deck_text)
     try:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout)
+                              text=True)
     except FileNotFoundError as error:
         raise KitError("ngspice is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise KitError(f"ngspice ran past {timeout} s on {deck}") from error
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     failed = re.search(r"(?mi)^(error|.*\bfatal\b|.*could not find a valid modelname|"

@@ -35,7 +35,8 @@ def main(argv=None):
     parser.add_argument("--width", type=int, default=800, help="picture width in pixels")
     args = parser.parse_args(argv)
     if not Path(args.gds).exists():
-        print(f"plot_layout.py: error: {args.gds} does not exist; run make layout first", file=sys.stderr)
+        print(f"plot_layout.py: error: {Path(args.gds).name} does not exist; run make layout first",
+              file=sys.stderr)
         return 2
 
     view = lay.LayoutView()
@@ -59,7 +60,8 @@ def main(argv=None):
     out = Path(args.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     view.save_image_with_options(str(out), args.width, height, 1, 2, 0, db.DBox(), False)
-    print(f"wrote {out}: {out.stat().st_size // 1024} kB")
+    shown = out.resolve().relative_to(ROOT) if out.resolve().is_relative_to(ROOT) else out.name
+    print(f"wrote {shown}: {out.stat().st_size // 1024} kB")
     return 0
 
 

@@ -22,7 +22,7 @@ def bench_figures(bench):
     """Figures of one bench at tt, nominal, from signoff's design-time simulation."""
     command = ["signoff", "sim", CONFIG, bench, "--corner", "tt", "--samples", "0"]
     try:
-        done = subprocess.run(command, capture_output=True, text=True, timeout=1800)
+        done = subprocess.run(command, capture_output=True, text=True)
     except FileNotFoundError:
         raise SystemExit("sim.py: signoff is not on PATH")
     output = done.stdout + done.stderr
