@@ -83,7 +83,7 @@ signoff:
 crossings: all
 	$(PYTHON) tools/crossings.py
 
-# 60 seeds at tt and 20 at ss and ff, ac and tran; writes doc/mismatch.rst
+# 60 seeds at tt and 20 at ss and ff, ac, tran and the op-amp offset; writes doc/mismatch.rst
 mismatch: all
 	$(PYTHON) tools/mismatch.py
 

@@ -103,3 +103,11 @@ def test_variant_deck_without_a_tran_line_fails(tmp_path, monkeypatch):
     monkeypatch.setitem(convergence.BENCHES, "tran", (str(deck), "tran.dat", ["vout"], ()))
     with pytest.raises(convergence.ConvergenceError):
         convergence.variant_deck("tran", "gear_fine", "tt")
+
+
+def test_mismatch_gives_the_offset_share_of_the_cutoff():
+    table = {("tt", "fc_hz"): mismatch.summary([0.98e6, 1.0e6, 1.02e6], 1e-6, 0.85e6, 1.15e6),
+             ("tt", "x_offset_mv"): mismatch.summary([-1.0, 0.0, 1.0], 1.0, None, None)}
+    text = mismatch.document(table, [], "make mismatch")
+    assert "Share of the variance" in text
+    assert "     - 0.64\n     - 2.00\n     - 10.2" in text

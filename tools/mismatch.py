@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==================================================================================================
-# mismatch.py  Fixed-seed mismatch record of the ac and tran benches
+# mismatch.py  Fixed-seed mismatch record of the filter at code 32
 # ==================================================================================================
 
 import argparse
@@ -19,7 +19,13 @@ import kit  # noqa: E402
 # corner: seed count, first seed
 RECORD = {"tt": (60, 1001), "ss": (20, 2001), "ff": (20, 3001)}
 
-BENCHES = {"ac": "benches/ac.sp", "tran": "benches/tran.sp"}
+# bench: deck, post step
+BENCHES = {"ac":    ("benches/ac.sp", "ac"),
+           "tran":  ("benches/tran.sp", "tran"),
+           "probe": ("benches/probe.sp", None)}
+
+# G moves about 0.64% a millivolt of the op-amp's offset (the offset over Rx counts twice)
+OFFSET_PCT_PER_MV = 0.64
 
 # figure: bench, label, unit, scale, lower limit, upper limit
 FIGURES = {
@@ -27,6 +33,7 @@ FIGURES = {
     "gain_10k_db": ("ac",   "gain at 10 kHz",    "dB",  1.0,  -1.0,   0.0),
     "q":           ("ac",   "Q at vo",           "",    1.0,  0.69,   0.73),
     "hd3_dbc":     ("tran", "HD3, 400 mVpp",     "dBc", 1.0,  None,   -40.0),
+    "x_offset_mv": ("probe", "op-amp offset",    "mV",  1.0,  None,   None),
 }
 
 RECORD_DOC = ROOT / "doc" / "mismatch.rst"
@@ -40,8 +47,9 @@ def run_one(corner, seed, bench, out):
     header = kit.corner_header(corner, seed=seed)
     folder = out / corner / f"seed_{seed}" / bench
     try:
-        return corner, seed, bench, kit.run_bench(header + kit.bench_text(ROOT / BENCHES[bench]),
-                                                  folder, post=bench), None
+        deck, post = BENCHES[bench]
+        return corner, seed, bench, kit.run_bench(header + kit.bench_text(ROOT / deck),
+                                                  folder, post=post), None
     except kit.KitError as error:
         return corner, seed, bench, {}, str(error)
 
@@ -79,6 +87,25 @@ def document(table, failures, command):
                   f"     - {row['min']:.4g}", f"     - {row['max']:.4g}", f"     - {row['mean']:.4g}",
                   f"     - {sigma}", f"     - {row['misses']}"]
     lines.append("")
+    shares = []
+    for corner in RECORD:
+        offset, cutoff = table.get((corner, "x_offset_mv")), table.get((corner, "fc_hz"))
+        if offset and cutoff:
+            part = OFFSET_PCT_PER_MV * offset["sigma"]
+            whole = 100 * cutoff["sigma"] / cutoff["mean"]
+            shares.append([corner, f"{offset['sigma']:.3g}", f"{part:.2f}", f"{whole:.2f}",
+                           f"{100 * (part / whole) ** 2:.1f}"])
+    if shares:
+        lines += ["The op-amp's offset (X less rmir, from the probe bench of the same sample) moves "
+                  f"G by about {OFFSET_PCT_PER_MV}% a millivolt, because the offset over Rx returns "
+                  "into the mirror's diode node and counts twice. Its share of the cutoff's "
+                  "variance is given in the next table.", "",
+                  ".. list-table::", "   :header-rows: 1", "",
+                  "   * - Corner", "     - Offset sigma (mV)", "     - Its cutoff sigma (%)",
+                  "     - Cutoff sigma (%)", "     - Share of the variance (%)"]
+        for row in shares:
+            lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
+        lines.append("")
     lines += ["2 Failed runs", "=============", ""]
     if failures:
         lines.append("The runs below gave no figure, and count as misses of every figure of "
