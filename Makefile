@@ -12,7 +12,7 @@ CORE_GDS := build/gds/echtra_core.gds
 OSDI     := build/model/echtra_ota.osdi
 
 .PHONY: all venv gmid layout model divider check-divider sim test pytest signoff crossings mismatch convergence \
-        power-noise margins cmwindow probe records plots clean
+        power-noise reach margins cmwindow probe records plots clean
 
 # signoff runs the benches' post steps with python3 from PATH, so the venv leads it
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
@@ -91,6 +91,12 @@ mismatch: all
 # tt, on the schematic; writes doc/power_noise.rst
 power-noise: all
 	$(PYTHON) tools/power_noise.py
+
+# cutoff at codes 0, 32 and 63 at tt, ss and ff, the code that a part 3 sigma low at ss needs, and
+# the element's triode margin there at ss, 85 C and 1.7 V; reads doc/mismatch.rst, writes
+# doc/trim_reach.rst
+reach: all
+	$(PYTHON) tools/reach.py
 
 # every device's VDS over its vdsat at vin 0.8, 1.0 and 1.2 V DC, at the corners and crossings;
 # writes doc/margins.rst
