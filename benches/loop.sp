@@ -15,8 +15,8 @@ VIN   src   cm 0
 XCORE  vin v1 vo vb vbc vcp hold vdd 0 echtra_core
 XTUNE  vref iref pd trim0 trim1 trim2 trim3 trim4 trim5 vb vbr vbc vcp vbl vcmo hold vdd 0
 + echtra_tune
-XBUF   vo vout vbl hold vdd 0 echtra_buf
-XWIRES vin vo vb vbc vcp vbl hold vout vcmo vdd 0 echtra_wires
+XBUF   vo vout vbl hold dnw vdd 0 echtra_buf
+XWIRES vin vo vb vbc vcp vbl hold vout vcmo dnw vdd 0 echtra_wires
 
 * --------------------------------------------------------------------------------------------------
 * Injection

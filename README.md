@@ -40,7 +40,7 @@ ports are listed in the next table.
 | Tuning | ip/echtra_tune.spice | vref iref pd trim0 trim1 trim2 trim3 trim4 trim5 vb vbr vbc vcp vbl vcmo hold vdd vss |
 | Trim divider | ip/echtra_divider.spice | vref vp vn vcm on trim0 trim1 trim2 trim3 trim4 trim5 vdd vss |
 | Op-amp | ip/echtra_opamp.spice | inp inn out vbl nbias pre hold holdb vdd vss |
-| Buffer | ip/echtra_buf.spice | in out vbn pd vdd vss |
+| Buffer | ip/echtra_buf.spice | in out vbn pd dnw vdd vss |
 | Top | ip/echtra.spice | vin vout vcmo vref iref pd trim0 trim1 trim2 trim3 trim4 trim5 vdd vss |
 
 The IP's pins are listed in the next table.
