@@ -56,7 +56,7 @@ The pins are listed in the next table.
      - buffered output, about 0.49 V common mode at tt
    * - vcmo
      - analog output
-     - 5/6 of vref (1.0 V) for the stage before, about 42 kOhm, no DC load
+     - 5/6 of vref (1.0 V) for the stage before, buffered for up to 10 uA either way
    * - vref
      - reference input
      - 1.2 V, draws about 7 uA
@@ -147,7 +147,9 @@ The supply current (from vdd and vref together, settled) in each mode is given i
 A missing or late reference asserts hold, which clamps vb below M2's threshold and pulls v1, vo
 and vout to vss, so no element carries current and every output sits at a defined level. In
 power-down hold is asserted too, every bias copy is off, and the trim divider's and the vcmo
-string's feet are open. vcmo then rises to vref. The iref pin keeps its diode, so an iref source
+string's feet are open. The vcmo buffer's stack is then pulled to vdd, so vcmo drifts up towards
+vdd less the output NMOS's threshold, as it also does with iref missing. With vref missing vcmo
+falls to about a PMOS threshold above vss. The iref pin keeps its diode, so an iref source
 that stays on still flows. After pd falls, vb settles within 1% in at most 6.9 us and vo in at
 most 7.7 us.
 

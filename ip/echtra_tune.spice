@@ -18,14 +18,62 @@ XDIV  vref vp vn vcm pdb trim0 trim1 trim2 trim3 trim4 trim5 vdd vss echtra_divi
 * --------------------------------------------------------------------------------------------------
 * Common-mode output
 * --------------------------------------------------------------------------------------------------
-* six 50 kOhm units, tapped at 5/6 of vref; the stage before takes no DC current from vcmo
-XRM1  vref  vcmo vss  sky130_fd_pr__res_high_po_0p35 l=49.3
-XRM2  vcmo  cm2  vss  sky130_fd_pr__res_high_po_0p35 l=49.3
+* six 50 kOhm units, tapped at 5/6 of vref
+XRM1  vref  cmt  vss  sky130_fd_pr__res_high_po_0p35 l=49.3
+XRM2  cmt   cm2  vss  sky130_fd_pr__res_high_po_0p35 l=49.3
 XRM3  cm2   cm3  vss  sky130_fd_pr__res_high_po_0p35 l=49.3
 XRM4  cm3   cm4  vss  sky130_fd_pr__res_high_po_0p35 l=49.3
 XRM5  cm4   cm5  vss  sky130_fd_pr__res_high_po_0p35 l=49.3
 XRM6  cm5   cmf  vss  sky130_fd_pr__res_high_po_0p35 l=49.3
 XWMF  cmf   pdb  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+
+* vcmo buffer input pair: 1.25 uA a side at 0.6 uA a square (nfet_01v8_lvt), 128 um2 a side for
+* an offset sigma near 1 mV. The non-inverting side is at the tap, the inverting side at vcmo.
+XVNA  cmd   vcmo cmg  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XVNB  cmd   vcmo cmg  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XVPA  cmo   cmt  cmg  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XVPB  cmo   cmt  cmg  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+
+* load mirror at 1.25 uA a square (pfet_01v8_lvt); the driver below runs at the same density, so
+* cmo sits at cmd
+XVLD  cmd   cmd  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XVLO  cmo   cmd  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+
+* tail: one reference unit, 2.5 uA
+XVTA  cmub  iref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XVTB  cmg   iref cmu  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XWVT  cmu   pdb  cmub vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+
+* Driver and level stack: the driver and one reference unit (2.5 uA) hold two diodes between the
+* gates of the output pair. Each output device is 0.8 of its diode, body on source, so the loop
+* through the diodes and the pair sets about 2.6 uA of quiescent current. Either side of the pair
+* can carry the whole 10 uA of load while the stack keeps its 2.5 uA.
+XVDR  cmh   cmo  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XVDN  cmh   cmh  cmm  cmm sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+XVDP  cml   cml  cmm  cmm sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+XVSA  cmsb  iref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XVSB  cml   iref cms  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XWVS  cms   pdb  cmsb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+
+* Output pair: the NMOS sits in an isolated p-well and the PMOS in its own n-well, both tied to
+* vcmo. At W/L 16 the NMOS gate stays 0.1 V under vdd at 10 uA (ss, -40 C, 1.7 V).
+XVON  vdd   cmh  vcmo vcmo sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+XVOP  vss   cml  vcmo vcmo sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+
+* Compensation: the Miller capacitor spans the stack and the output pair, so its charge barely
+* changes between power-down and running and wake-up is not slewed. Above the loop's 0.3 MHz the
+* stack capacitors hold the output gates, because the driver's and the unit's channel noise would
+* otherwise reach vcmo through the stack's 30 to 50 kOhm.
+XVCC  cmc   vcmo sky130_fd_pr__cap_mim_m3_1 w=87 l=87
+XVRZ  cmo   cmc  vss sky130_fd_pr__res_high_po_0p35 l=20
+XVCH  cmh   vss  sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+XVCL  cml   vss  sky130_fd_pr__cap_mim_m3_1 w=42 l=42
+XVCO  vcmo  vss  sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+
+* Power-down: the driver off and the stack at vdd, so nothing conducts. vcmo then follows the
+* output NMOS to about vdd less a threshold.
+XWVO  cmo   pdb  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XWVG  cmh   pdb  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * --------------------------------------------------------------------------------------------------
 * Power-down, supply and reference detectors
