@@ -23,16 +23,21 @@ CROSSINGS = {
 
 # bench: deck, post argument or None
 BENCHES = {
-    "ac":       ("benches/ac.sp",       "ac"),
-    "tran":     ("benches/tran.sp",     "tran"),
-    "noise":    ("benches/noise.sp",    "noise"),
-    "function": ("benches/function.sp", "function"),
-    "late":     ("benches/late.sp",     "late"),
-    "refs":     ("benches/refs.sp",     "refs"),
-    "pd":       ("benches/pd.sp",       "pd"),
-    "loop":     ("benches/loop.sp",     None),
-    "probe":    ("benches/probe.sp",    None),
-    "margin":   ("benches/margin.sp",   None),
+    "ac":           ("benches/ac.sp",              "ac"),
+    "tran":         ("benches/tran.sp",            "tran"),
+    "noise":        ("benches/noise.sp",           "noise"),
+    "function":     ("benches/function.sp",        "function"),
+    "late":         ("benches/late.sp",            "late"),
+    "startup":      ("benches/startup.sp",         "startup"),
+    "startup_slow": ("benches/startup_slow.sp",    "startup_slow"),
+    "wake":         ("benches/wake.sp",            "wake"),
+    "psrr":         ("benches/psrr.sp",            None),
+    "vcmo":         ("benches/vcmo.sp",            None),
+    "refs":         ("benches/refs.sp",            "refs"),
+    "pd":           ("benches/pd.sp",              "pd"),
+    "loop":         ("benches/loop.sp",            None),
+    "probe":        ("benches/probe.sp",           None),
+    "margin":       ("benches/margin.sp",          None),
 }
 
 
