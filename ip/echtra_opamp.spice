@@ -1,79 +1,78 @@
 * ==================================================================================================
-* echtra_opamp.spice  Two-stage Miller op-amp of the tuning loop
+* echtra_opamp.spice  Two-stage op-amp of the tuning loop
 * ==================================================================================================
 
-.subckt echtra_opamp inp inn out vbl nbias pre hold holdb vdd vss
+.subckt echtra_opamp inp inn out vbl nbias pre hold holdb pdb vdd vss
 
 * --------------------------------------------------------------------------------------------------
 * First stage
 * --------------------------------------------------------------------------------------------------
-* 1.25 uA a side in moderate inversion, 0.5 uA a square (nfet_01v8_lvt, L 8): gm near 22 uS puts
-* the loop's crossover at 0.17 to 0.61 MHz with the 10 pF Miller capacitor, and its VGS is low enough
-* that the tail keeps its margin with the input common mode at rmir, lowest at ss and code 63.
-* 160 um2 a side and the 64 um2 loads hold the offset, which Rx turns into a G error, near 0.8 mV.
+* About 0.6 uA a side, so the loop crosses at 0.2 to 0.43 MHz with the 5 pF XCC. The input common
+* mode is rmir, lowest at ss. Offset sigma of the whole op-amp is 0.9 mV (10 mismatch seeds at tt,
+* schematic), mostly from the loads, which also carry the buffer current.
 XM1A  d1   inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 XM1B  d1   inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 XM2A  o1   inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 XM2B  o1   inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 
-* 5 uA a square (pfet_01v8_lvt, L 16); in strong inversion the load adds little offset
-XM3   d1   d1   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XM4   o1   d1   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=16 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* pair and buffer current (2.3 uA at tt) at the output device's density, so o1 sits at d1
+XM3   d1   d1   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+XM4   o1   d1   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 
-* one vbl unit, 2.5 uA
-XMT   tail vbl  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* half a vbl unit, 1.1 uA at tt
+XMT   tail vbl  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * --------------------------------------------------------------------------------------------------
-* Second stage
+* Current buffers
 * --------------------------------------------------------------------------------------------------
-* 25 uA at the load's density, so o1 sits at d1 (no systematic offset): the sink's 30 uA less the
-* 5 uA that vbc returns into vb
-XM6A  out  o1   s6   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XM6B  out  o1   s6   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XM6C  out  o1   s6   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XM6D  out  o1   s6   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XM6E  out  o1   s6   vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+* Common-gate devices on iref into resistor sinks, 1.5 to 2.0 uA each over the corners. co takes
+* the compensation current at low impedance and is referred to vss. Each buffer must carry more
+* than the tail, or o1 runs away while vb slews and vb overshoots after hold is released. The d1
+* copy keeps the load currents equal, and pdb cuts both in power-down.
+XMCD  d1   nbias cd   vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+XMCO  o1   nbias co   vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+XRCD  cd   cdw  vss      sky130_fd_pr__res_high_po_0p35 l=160
+XRCO  co   cow  vss      sky130_fd_pr__res_high_po_0p35 l=160
+XWCD  cdw  pdb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XWCO  cow  pdb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+
+* --------------------------------------------------------------------------------------------------
+* Output stage
+* --------------------------------------------------------------------------------------------------
+* 5 uA, the sink's 10 uA less the 5 uA that vbc returns into vb. Drawn 10/8, a quarter wider than
+* the preset diode's density, so it sources about 1.2 uA over the sink when hold is released and
+* vb starts to rise at once. Wider kicks overshoot at the end of a slow supply ramp.
+XM6A  out  o1   s6   vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 
 * off while hold is asserted, so the preset output stage does not run into vb's clamp
-XM6S  s6   hold vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
+XM6S  s6   hold vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
-* twelve self-cascoded bias units, 30 uA; their output resistance keeps the second stage's gain
+* four self-cascoded bias units, 10 uA
 XM7A  n7   nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XM7B  n7   nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XM7C  n7   nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XM7D  n7   nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XM7E  n7   nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XM7F  n7   nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XM7G  n7   nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XM7H  n7   nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XM7I  n7   nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XM7J  n7   nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XM7K  n7   nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XM7L  n7   nbias vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XM8A  out  nbias n7   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XM8B  out  nbias n7   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XM8C  out  nbias n7   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XM8D  out  nbias n7   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XM8E  out  nbias n7   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XM8F  out  nbias n7   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XM8G  out  nbias n7   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XM8H  out  nbias n7   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XM8I  out  nbias n7   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XM8J  out  nbias n7   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XM8K  out  nbias n7   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XM8L  out  nbias n7   vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
-* Hold sets o1 to pre, a diode at the output stage's density, so the Miller capacitor keeps
-* about its working charge while vb is held at vss. Released, the loop then slews vb alone, not
-* the 1.5 V that o1 at vdd would leave on the capacitor, which the tail would take 7 us to move.
+* hold ties o1 to pre while vb is clamped at vss
 XMHN  o1   hold  pre  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XMHP  o1   holdb pre  vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * --------------------------------------------------------------------------------------------------
 * Compensation
 * --------------------------------------------------------------------------------------------------
-* Rz near 1/gm6 moves the right-half-plane zero out of the loop's band
-XCC   oc   out  sky130_fd_pr__cap_mim_m3_1 w=70 l=70
-XRZ   o1   oc   vss sky130_fd_pr__res_high_po_0p35 l=2
+* The Miller current returns through co, not into o1 directly. A capacitor from vb to o1 would tie
+* the output device's gate to vb above the loop's crossover and let vb follow vdd.
+XCC   co   out  sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+
+* o1 to vdd. The inner loop through XCC and XMCO has two integrating nodes (o1 and vb) and rings
+* without them. XR1 adds a zero near 0.6 MHz that keeps that loop's phase, and XCO2 holds o1 on
+* vdd at 10 MHz, where XR1 alone would let vb pick up the ripple.
+XCO1  o1   r1   sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+XR1   r1   vdd  vss      sky130_fd_pr__res_high_po_0p35 l=49
+XCO2  o1   vdd  sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .ends echtra_opamp
