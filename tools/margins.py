@@ -60,6 +60,8 @@ ROLES = [
     ("echtra_tune",    "XMV[ABCE]", "composite", "lower device of a self-cascoded bias unit"),
     ("echtra_tune",    "XMCA", "composite", "lower device of a self-cascoded bias unit"),
     ("echtra_tune",    "XMWA", "composite", "lower device of a self-cascoded bias unit"),
+    ("echtra_tune",    "XMZA", "composite", "lower device of the preset's self-cascoded unit"),
+    ("echtra_opamp",   "XM6S", "switch", "hold switch of the op-amp's output stage, on in operation"),
 ]
 
 # Devices that may sit under AIM at a named condition and input, with the reason.
