@@ -2,7 +2,7 @@
 * echtra_opamp.spice  Two-stage op-amp of the tuning loop
 * ==================================================================================================
 
-.subckt echtra_opamp inp inn out vbl nbias pre hold holdb pdb vdd vss
+.subckt echtra_opamp inp inn out vbl nbias pre hold holdb vdd vss
 
 * --------------------------------------------------------------------------------------------------
 * First stage
@@ -12,15 +12,21 @@
 * schematic), mostly from the loads, which also carry the buffer current.
 XM1A  d1   inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 XM1B  d1   inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-XM2A  o1   inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-XM2B  o1   inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+XM2A  o1p  inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
+XM2B  o1p  inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 
 * pair and buffer current (2.3 uA at tt) at the output device's density, so o1 sits at d1
 XM3   d1   d1   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 XM4   o1   d1   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=16 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 
 * half a vbl unit, 1.1 uA at tt
-XMT   tail vbl  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XMT   tm   vbl  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+
+* While hold is asserted the inputs sit apart, and the pair would sink its whole tail from o1
+* against the preset's 0.31 uA. holdb cuts the tail then, and also the o1 side's drains, because
+* the floating tail would let current run from d1 through both devices into o1.
+XWT   tail holdb tm   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XWD   o1p  holdb o1   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * --------------------------------------------------------------------------------------------------
 * Current buffers
@@ -28,13 +34,14 @@ XMT   tail vbl  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58
 * Common-gate devices on iref into resistor sinks, 1.5 to 2.0 uA each over the corners. co takes
 * the compensation current at low impedance and is referred to vss. Each buffer must carry more
 * than the tail, or o1 runs away while vb slews and vb overshoots after hold is released. The d1
-* copy keeps the load currents equal, and pdb cuts both in power-down.
+* copy keeps the load currents equal. holdb cuts both while hold is asserted, in power-down too,
+* because the o1 buffer would otherwise pull o1 far below the preset, whose diode takes 0.26 uA.
 XMCD  d1   nbias cd   vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 XMCO  o1   nbias co   vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 XRCD  cd   cdw  vss      sky130_fd_pr__res_high_po_0p35 l=160
 XRCO  co   cow  vss      sky130_fd_pr__res_high_po_0p35 l=160
-XWCD  cdw  pdb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-XWCO  cow  pdb  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XWCD  cdw  holdb vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XWCO  cow  holdb vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * --------------------------------------------------------------------------------------------------
 * Output stage

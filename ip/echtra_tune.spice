@@ -265,13 +265,16 @@ XRC2B x     vcp   rpo  vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=1 ad=23.2 as=23.2
 * integrator. The op-amp's offset over Rx returns into the diode node and counts twice, so at
 * 18 kOhm it moves G by about 0.64% a millivolt.
 XRX   x     rmir  vss      sky130_fd_pr__res_high_po_0p35 l=17.77
-* Preset of the op-amp's first stage: a diode at 5 uA an 8/8, a quarter denser than the output
-* stage, fed 0.26 uA by a tenth of a unit that stays on in power-down, so pre keeps its level
-* however long the power-down lasts.
-XMZA  nz    iref  vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMZB  pre   iref  nz    vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XMZD  pre   pre   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* Preset of the op-amp's first stage: an eighth of a unit (0.31 uA) into a diode a little denser
+* than the output stage's 4 uA a square, so at release the output device sources slightly more
+* than its working current and vb rises at once. The unit stays on in power-down, so pre keeps
+* its level however long the power-down lasts. A 0.42 um unit carried a fifth of its share,
+* because of its narrow-width threshold, and left pre 0.45 V high.
+XMZA  nz    iref  vss   vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XMZB  pre   iref  nz    vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XMZD  pre   pre   pz    vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=14 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XMZE  pz    pre   vdd   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=14 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
-XOP   rmir  x     vb   vbl iref  pre   hold holdb pdb vdd vss echtra_opamp
+XOP   rmir  x     vb   vbl iref  pre   hold holdb vdd vss echtra_opamp
 
 .ends echtra_tune
