@@ -147,10 +147,11 @@ The supply current (from vdd and vref together, settled) in each mode is given i
 A missing or late reference asserts hold, which clamps vb below M2's threshold and pulls v1, vo
 and vout to vss, so no element carries current and every output sits at a defined level. In
 power-down hold is asserted too, every bias copy is off, and the trim divider's and the vcmo
-string's feet are open. The vcmo buffer's stack is then pulled to vdd, so vcmo drifts up towards
-vdd less the output NMOS's threshold, as it also does with iref missing. With vref missing vcmo
-falls to about a PMOS threshold above vss. The iref pin keeps its diode, so an iref source
-that stays on still flows. After pd falls, vb settles within 1% in at most 6.9 us and vo in at
+string's feet are open. While hold is asserted the vcmo buffer's stack and output drains are open
+and vcmo is held on the string's tap. In power-down the tap carries no current and sits at vref,
+so vcmo returns only 0.2 V at wake-up. With iref missing the string still runs and vcmo sits at
+5/6 of vref, unbuffered. With vref missing vcmo sits at vss. The iref pin keeps its diode, so an
+iref source that stays on still flows. After pd falls, vb settles within 1% in at most 6.9 us and vo in at
 most 7.7 us.
 
 5 Trim procedure

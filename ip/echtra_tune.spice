@@ -27,53 +27,65 @@ XRM5  cm4   cm5  vss  sky130_fd_pr__res_high_po_0p35 l=49.3
 XRM6  cm5   cmf  vss  sky130_fd_pr__res_high_po_0p35 l=49.3
 XWMF  cmf   pdb  vss  vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
-* vcmo buffer input pair: 1.25 uA a side at 0.6 uA a square (nfet_01v8_lvt), 128 um2 a side for
-* an offset sigma near 1 mV. The non-inverting side is at the tap, the inverting side at vcmo.
-XVNA  cmd   vcmo cmg  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XVNB  cmd   vcmo cmg  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XVPA  cmo   cmt  cmg  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XVPB  cmo   cmt  cmg  vss sky130_fd_pr__nfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+* vcmo buffer: one gain stage, a symmetrical OTA whose outputs are scaled down 9:1 into a floating
+* class-AB stack. The pair keeps a high gm/ID while only a ninth of its signal current charges cmh
+* and cml, so those nodes integrate at about 0.12 MHz on 4.4 pF each. There is no Miller stage, whose
+* own noise would reach vcmo above the crossover.
 
-* load mirror at 1.25 uA a square (pfet_01v8_lvt); the driver below runs at the same density, so
-* cmo sits at cmd
-XVLD  cmd   cmd  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XVLO  cmo   cmd  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+* tail: two reference units, 5 uA
+XVTA  cmub  iref  vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XVSA  cmg   iref  cmu   vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XWTA  cmu   pdb   cmub  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XVTB  cmvb  iref  vss   vss  sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XVSB  cmg   iref  cmv   vss  sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XWTB  cmv   pdb   cmvb  vss  sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
-* tail: one reference unit, 2.5 uA
-XVTA  cmub  iref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XVTB  cmg   iref cmu  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XWVT  cmu   pdb  cmub vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* input pair: 2.5 uA a side at 0.19 uA a square, in weak inversion for a gm/ID near 21 at 85 C,
+* and 270 um2 a side for an offset sigma near 0.5 mV. XVPA and XVPB sit on the tap.
+XVPA  cma   cmt   cmg   vss  sky130_fd_pr__nfet_01v8_lvt w=30 l=4.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1
+XVPB  cma   cmt   cmg   vss  sky130_fd_pr__nfet_01v8_lvt w=30 l=4.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1
+XVNA  cmb   vcmo  cmg   vss  sky130_fd_pr__nfet_01v8_lvt w=30 l=4.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1
+XVNB  cmb   vcmo  cmg   vss  sky130_fd_pr__nfet_01v8_lvt w=30 l=4.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 nf=1
 
-* Driver and level stack: the driver and one reference unit (2.5 uA) hold two diodes between the
-* gates of the output pair. Each output device is 0.8 of its diode, body on source, so the loop
-* through the diodes and the pair sets about 2.6 uA of quiescent current. Either side of the pair
-* can carry the whole 10 uA of load while the stack keeps its 2.5 uA.
-XVDR  cmh   cmo  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XVDN  cmh   cmh  cmm  cmm sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-XVDP  cml   cml  cmm  cmm sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
-XVSA  cmsb  iref vss  vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XVSB  cml   iref cms  vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-XWVS  cms   pdb  cmsb vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* PMOS diodes and their 9:1 copies. A copy's current error reaches the input divided by the pair's
+* gm/ID, so each copy gets 108 um2. W/L stays at 0.75, which holds vdsat near 0.1 V, because cmh
+* leaves XVKA only 0.18 V at ss with 10 uA drawn.
+XVLA  cma   cma   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=81 l=12 ad=23.49 as=23.49 pd=162.58 ps=162.58 nf=1
+XVLB  cmb   cmb   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=81 l=12 ad=23.49 as=23.49 pd=162.58 ps=162.58 nf=1
+XVKA  cmh   cma   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=9 l=12 ad=2.61 as=2.61 pd=18.58 ps=18.58 nf=1
+XVKB  cmn   cmb   vdd   vdd  sky130_fd_pr__pfet_01v8_lvt w=9 l=12 ad=2.61 as=2.61 pd=18.58 ps=18.58 nf=1
 
-* Output pair: the NMOS sits in an isolated p-well and the PMOS in its own n-well, both tied to
-* vcmo. At W/L 16 the NMOS gate stays 0.1 V under vdd at 10 uA (ss, -40 C, 1.7 V).
-XVON  vdd   cmh  vcmo vcmo sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-XVOP  vss   cml  vcmo vcmo sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+* NMOS mirror for the vcmo side at 0.3 uA. Each device sits over about 280 kOhm, which halves its
+* noise current and still leaves cml 0.1 V of room at ss.
+XVMD  cmn   cmn   cmr   vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XVMO  cml   cmn   cmo   vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+XVRD  cmr   vss   vss  sky130_fd_pr__res_high_po_0p35 l=300
+XVRO  cmo   vss   vss  sky130_fd_pr__res_high_po_0p35 l=300
 
-* Compensation: the Miller capacitor spans the stack and the output pair, so its charge barely
-* changes between power-down and running and wake-up is not slewed. Above the loop's 0.3 MHz the
-* stack capacitors hold the output gates, because the driver's and the unit's channel noise would
-* otherwise reach vcmo through the stack's 30 to 50 kOhm.
-XVCC  cmc   vcmo sky130_fd_pr__cap_mim_m3_1 w=87 l=87
-XVRZ  cmo   cmc  vss sky130_fd_pr__res_high_po_0p35 l=20
-XVCH  cmh   vss  sky130_fd_pr__cap_mim_m3_1 w=42 l=42
-XVCL  cml   vss  sky130_fd_pr__cap_mim_m3_1 w=42 l=42
-XVCO  vcmo  vss  sky130_fd_pr__cap_mim_m3_1 w=70 l=70
+* Stack: the two 0.3 uA branches run through two diodes between the output gates. The outputs are
+* 6.7 and 3.3 times their diodes, bodies on their sources, which sets the quiescent current. The
+* NMOS output is wide so that its gate stays low enough for XVKA with 10 uA drawn at ss.
+XVDN  cmh   cmh   cmm   cmm  sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+XWVS  cmq   hold  cmm   cmm  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+XVDP  cml   cml   cmq   cmq  sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
+XVON  cmp   cmh   vcmo  vcmo sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
+XVOP  cms   cml   vcmo  vcmo sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
+XWOP  cmp   hold  vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+XWON  cms   holdb vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
-* Power-down: the driver off and the stack at vdd, so nothing conducts. vcmo then follows the
-* output NMOS to about vdd less a threshold.
-XWVO  cmo   pdb  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
-XWVG  cmh   pdb  vdd  vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+* Integrating caps on the output gates, and the output cap that holds the followers' own noise
+* above the crossover, 7,782 um2 of MIM in all
+XVCH  cmh   vss   sky130_fd_pr__cap_mim_m3_1 w=47 l=47
+XVCL  cml   vss   sky130_fd_pr__cap_mim_m3_1 w=47 l=47
+XVCO  vcmo  vss   sky130_fd_pr__cap_mim_m3_1 w=58 l=58
+
+* Hold: the stack and both output drains are open, cmh sits at vdd and cml at vss, and vcmo is held
+* on the tap, which sits at vref in power-down. These follow hold rather than pd, so the same preset
+* covers the supply ramp, where the integrating nodes would otherwise start from vss and take about
+* 15 us to slew to their levels.
+XWVH  cmh   holdb vdd   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XWVL  cml   hold  vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
+XWVC  vcmo  holdb cmt   vdd  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nf=1
 
 * --------------------------------------------------------------------------------------------------
 * Power-down, supply and reference detectors
