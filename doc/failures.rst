@@ -446,3 +446,69 @@ figures are compared only as the bench is written and with gear at the bench's o
 they agree exactly. In the run before the pull-downs moved to hold, all six 0.5 ns runs stopped
 there; the limit is in seconds, so whether a run ends under it depends on the machine's load.
 Every other transient figure agrees across all four ways at every corner.
+
+6 Failures met in the sequencing, supply rejection and budget work
+==================================================================
+
+Each entry gives what failed, its cause and the fix. Figures are from the schematic at code 32,
+from development runs of the benches named, unless an entry says otherwise. The sign-off's
+figures of the final circuit are in the datasheet.
+
+6.1 hold asserted twice at every wake-up
+----------------------------------------
+
+Power-down pulled nbias to vss. At wake-up the discharged line was reconnected to the iref pin,
+which fell from 0.8 to 0.11 V, so the iref detector read the reference as missing and hold
+asserted again for 0.23 to 0.29 us. Every copy now keeps its gates on iref in power-down and is
+cut between its two devices, and the reference's own always-on switch matches their drop. The
+supply and vref comparators got about 40 mV of hysteresis. hold makes exactly one transition at
+every wake-up at tt, ss and ff (wake bench, wake_hold).
+
+6.2 Loop released while the supply ramped
+-----------------------------------------
+
+The detectors resolved only at 1.41 to 1.55 V on a 1 us ramp, and hold never asserted, so vb rose
+to 1.17 V at ff and the supply current peaked at 1.73 times its final value. hold's own pull-up
+is now lvt, so it is asserted from the start of the ramp, and a comparator of half vdd against
+the iref pin's diode keeps it until vdd passes 1.44 to 1.56 V, with about 1 us of delay after
+that (startup and startup_slow benches).
+
+6.3 Op-amp preset that did not hold
+-----------------------------------
+
+The preset of the op-amp's first stage was first left to float in power-down, and wake-up took
+6.6 to 6.9 us. Driven from a tenth of a unit, it still did not hold, for two reasons found in
+turn. The 0.42 um unit carried about a fifth of its share, because of its narrow-width
+threshold, so pre sat 0.45 V above the output stage's working level. Once the op-amp had current
+buffers (6.4), the buffer on o1 and the pair, whose inputs sit apart while hold is asserted,
+pulled o1 and pre down to 0.23 V at ss, and the output stage then drove vb to 1.12 V on a 100 us
+ramp (426 mV over its final value). With the buffers cut by holdb alone, a floating tail still
+let the pair carry 0.23 uA from d1 into o1. holdb now cuts the tail, the o1 side's drains and
+both buffers, and the preset is an eighth of a unit (1 um wide) into a stacked diode a little
+denser than the output device. vb then wakes within 0.1% in 5.7 to 6.1 us, against 8.8 to 9.1 us
+before the fix, and overshoots the 100 us ramp by at most 2.8 mV (wake and startup_slow benches,
+tt, ss and ff).
+
+6.4 vdd ripple on vb through the Miller capacitor
+-------------------------------------------------
+
+Above the loop's crossover the Miller capacitor tied the op-amp's PMOS output device's gate,
+which followed vdd through the PMOS load, to vb, so vdd reached vb at +3.1 dB at 1 MHz and vout
+at -22.8 dB. The compensation current now returns through a common-gate device into a node
+referred to vss, with a 5 pF capacitor and a 50 kOhm zero from o1 to vdd to hold the inner loop.
+vb's ripple at 1 MHz fell to -29 dB, and the vb path alone to -44.7 dB at 1 MHz and -38.4 to
+-40.2 dB at 10 MHz (psrr bench with the buffer's drain on a clean supply). The op-amp draws
+9.7 uA at tt against 27.7 uA before, and the loop keeps 49.8 degrees at ff and code 0, its worst
+case (loop bench).
+
+6.5 Follower drain and sink bias
+--------------------------------
+
+The follower's drain passed vdd to vout at gds/gm, -36.7 dB, and the sink's gates took vbl
+unfiltered, so the four vbl diodes' noise reached vout multiplied by the mirror ratio (12% of
+the output noise power). The follower's drain now sits under a cascode whose gate rides one
+diode above vout, and the deep n-well is tied to that drain. The sink's gates take vbl through
+270 kOhm and 4.1 pF, and a source resistor cuts the sink's transconductance 2.5 times. The drain
+path alone reads -60 dB up to 1 MHz and -50 dB at 10 MHz (scratch bench of the buffer alone),
+the buffer with its bias gives 3.0% of the output noise power, and it draws 34.6 uA at tt
+against 39 uA.
