@@ -512,3 +512,20 @@ diode above vout, and the deep n-well is tied to that drain. The sink's gates ta
 path alone reads -60 dB up to 1 MHz and -50 dB at 10 MHz (scratch bench of the buffer alone),
 the buffer with its bias gives 3.0% of the output noise power, and it draws 34.6 uA at tt
 against 39 uA.
+
+6.6 Common-mode buffer noise and supply rejection
+-------------------------------------------------
+
+The first buffer of vcmo was a two-stage amplifier with a PMOS driver, a class-AB stack and a
+15 pF Miller capacitor. It met the load and offset rows, but its own noise at vcmo was
+79.1 uVrms (1 kHz to 10 MHz, 85 C), because above the loop's 0.3 MHz crossover the driver's and
+the stack unit's noise reached vcmo unsuppressed, and it used about 16,000 um2 of MIM. Its
+Miller capacitor also tied the driver's gate to vcmo, so the driver's VSG followed vdd and vcmo
+followed vdd at -4 dB from 200 kHz to 1 MHz. Through vin that gave -4.7 dB at 200 kHz from vdd
+to vout (psrr bench, tt). The buffer is now a single gain stage whose PMOS copies drive a
+floating class-AB stack, with the dominant pole on the output gates' capacitors to vss. Its noise
+at vcmo is 44.9 uVrms, 4.2% of the output noise power, with 7,782 um2 of MIM. Three forms were
+tried for 25 uVrms (a nfet_01v8 mirror, a quieter degenerated mirror with more headroom, and
+all the MIM on the integrating nodes): 45 to 58 uVrms, because what remains is set by the
+capacitors, and no split of the area went below about 42 uVrms. A 200 kOhm string gave
+43.0 uVrms at 0.5517 mW, over the power budget.

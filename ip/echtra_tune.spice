@@ -68,8 +68,14 @@ XVRO  cmo   vss   vss  sky130_fd_pr__res_high_po_0p35 l=300
 XVDN  cmh   cmh   cmm   cmm  sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
 XWVS  cmq   hold  cmm   cmm  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 XVDP  cml   cml   cmq   cmq  sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-XVON  cmp   cmh   vcmo  vcmo sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
-XVOP  cms   cml   vcmo  vcmo sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
+XVON  cmpd  cmh   vcmo  vcmo sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1
+XVOP  cmsd  cml   vcmo  vcmo sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
+
+* 30 kOhm in each follower's drain. At release both followers start fully on, and these hold their
+* common current near 30 uA until the stack has moved the gates. 10 uA of load drops 0.3 V, which
+* leaves either follower 0.3 V over its vdsat at 1.7 V.
+XRPD  cmpd  cmp   vss  sky130_fd_pr__res_high_po_0p35 l=32.3
+XRSD  cms   cmsd  vss  sky130_fd_pr__res_high_po_0p35 l=32.3
 XWOP  cmp   hold  vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 XWON  cms   holdb vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
