@@ -529,3 +529,54 @@ tried for 25 uVrms (a nfet_01v8 mirror, a quieter degenerated mirror with more h
 all the MIM on the integrating nodes): 45 to 58 uVrms, because what remains is set by the
 capacitors, and no split of the area went below about 42 uVrms. A 200 kOhm string gave
 43.0 uVrms at 0.5517 mW, over the power budget.
+
+6.7 Noise budget out of reach
+-----------------------------
+
+The output noise at tt and 85 C is 183 uVrms against the 170 uVrms budget, and the dynamic range
+57.8 dB against 58.5 dB (sign-off run R1). G1 and G2 make about 85% of the noise power, and G2's
+lower mirror devices alone 26%: the mirror sits in the filter's loop, and its channel noise
+reaches vo through G2's own feedback. With 8.9 and 3.7 pF set by the cutoff and the power budget,
+the core's share can fall only with less noise per unit of G, and each way to that adds
+capacitance inside the loop, where its phase raises Q. Three attempts were made, each at tt and
+85 C on the noise bench.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Change
+     - Noise (uVrms)
+     - Cost
+   * - 1
+     - G2's lower mirror devices 17/3.4 in place of 34/1.7, layout redrawn with them
+     - 177.07 (schematic)
+     - Q 0.733 / 0.713 / 0.768 at tt / ss / ff and the cutoff 1.159 MHz at ff (extracted core),
+       both outside their rows
+   * - 2
+     - the element's M1 1.87/3.4 in place of 1.32/2.4, the same W/L at twice the area
+     - 179.16 (schematic)
+     - Q 0.734 at ff (schematic), outside the 0.73 row
+   * - 3
+     - the buffer's sink gate filtered and its sink degenerated (6.5), and the vcmo buffer's
+       second cut (6.6)
+     - 189.0 to 183 (schematic tune and buffer)
+     - none; kept
+
+The third attempt is the design. A regulated mirror, or more capacitance with more current,
+would be needed for 170 uVrms, and the second is bounded by the power budget (0.549 mW at tt
+against 0.55 mW).
+
+6.8 Supply rejection at 200 kHz and ff
+--------------------------------------
+
+vout/vdd at 200 kHz is -36.0 and -36.3 dB at tt and ss but -34.8 dB at ff, against -35 dB (psrr
+bench). Without the vcmo buffer (vin's level from an ideal 1.0 V source, a development run) the
+same bench gives -47.2, -47.3 and -44.6 dB, so the buffer's path sets it: vcmo follows vdd at
+-37.7 dB at 200 kHz and ff, above the buffer's 0.11 MHz crossover, through its NMOS follower's
+drain. Three attempts were made at ff: the second cut as it came (-34.94 dB), 30 kOhm in each
+follower's drain to limit the current at release (-34.77 dB), and the NMOS follower at 160/1 in
+place of 80/0.5 for less gds (-33.93 dB, worse, because its larger gate-drain capacitance
+couples the drain into cmh). A cascode on that drain needs a gate held about 1.5 V above vss,
+which no clean node of the IP gives at 1.7 V, and a wider loop raises vcmo's noise. The row
+stays open.
