@@ -580,3 +580,34 @@ place of 80/0.5 for less gds (-33.93 dB, worse, because its larger gate-drain ca
 couples the drain into cmh). A cascode on that drain needs a gate held about 1.5 V above vss,
 which no clean node of the IP gives at 1.7 V, and a wider loop raises vcmo's noise. The row
 stays open.
+
+6.10 The 50 mV saturation aim at ff and the input's DC extremes
+---------------------------------------------------------------
+
+The aim is 50 mV of VDS over vdsat for every device that is meant to be saturated. At ff, 85 C
+and 1.7 V, with vin held at 0.8 or 1.2 V DC, the OTAs' lower mirror devices and diode-side
+cascodes keep 3 to 7 mV (doc/margins.rst). Every device stays saturated, and the aim holds at
+vin 1.0 V. The pfet_01v8_lvt threshold near 0.25 V there bounds the sum of the two devices'
+margins, while the element's current changes 2.1:1 from vin 0.8 to 1.2 V. Three forms of the
+cascode bias vcp were tried (4.4), each from the margin record of its time.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - vcp from
+     - Least margin of the mirrors
+   * - 1
+     - a 2/1 diode less 10 uA through 5 kOhm
+     - 2 to 12 mV out of saturation at ff and vin 0.8 V, because the VSD followed the wrong corner
+   * - 2
+     - a divider across a diode at four times the mirrors' density, its tap loaded by the cascode
+       replica
+     - 21 mV out of saturation at ff, 85 C, 1.9 V with high resistors, because the VSD followed
+       the resistor corner
+   * - 3
+     - the same divider, with the replica fed from above by an equal copy
+     - 3 to 7 mV at ff, 85 C and the input's DC extremes
+
+The third is the design. The aim is missed for these devices at those conditions only, and
+doc/margins.rst lists them with the reason.

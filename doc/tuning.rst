@@ -74,25 +74,28 @@ extraction.
 4 Replica and reference
 =======================
 
-The replica has four elements in parallel on each side and a mirror with four 120/6 lower devices
-and four 80/1 cascodes a side, at the OTAs' densities. Its non-inverting side is driven at
+The replica has two elements in parallel on each side and a mirror with two 120/6 lower devices
+and two 80/1 cascodes a side, at the OTAs' densities. Its non-inverting side is driven at
 vp = vcm + dV/2 and sits under the mirror's diode, and its inverting side is driven at
-vn = vcm - dV/2 and sits under the output X. The replica therefore sources 4*g*dV into X.
+vn = vcm - dV/2 and sits under the output X. The replica therefore sources 2*g*dV into X.
 
 iref feeds a self-cascoded diode, four units of a 4/8 nfet_01v8 under a 4/2, both gates on the
 pin. It is a diode at every moment, with or without vref. Every copy is the same two-device unit
-with its gates on nbias, which a transmission gate joins to iref. Iref' is fourteen units,
-3.5*iref = 35 uA, and at balance g = Iref'/(4*dV) is about 38 uS at dV = 0.231 V. The exact tt
-centre is set by dV at code 32, which the divider generator takes as DV_MID. The copy's output
-resistance holds Iref' within 1% while X moves from 0.84 V (ss) to 1.33 V (ff).
+with its gates on iref, cut between its two devices in power-down. Iref' is seven units,
+1.75*iref = 17.5 uA, and at balance g = Iref'/(2*dV) is about 38 uS at dV = 0.231 V. The exact tt
+centre is set by dV at code 32, which the divider generator takes as DV_MID.
 
-The op-amp compares the replica mirror's diode node rmir with X, and Rx (9 kOhm) returns X to
+The op-amp compares the replica mirror's diode node rmir with X, and Rx (18 kOhm) returns X to
 rmir. X therefore sits at rmir at every corner and supply, and the replica mirror's two sides see
-the same drain voltage. The op-amp's input pair, 2 x 10/8 nfet_01v8_lvt a side at 1.25 uA, runs
-in moderate inversion, so its tail keeps its margin with rmir as low as 0.73 V (ss, code 63).
-Its second stage (five 8/8 pfet_01v8_lvt units) runs at the load's density over a sink of twelve
-self-cascoded units, and the Miller capacitor (about 10 pF) puts the crossover at 0.17 to
-0.61 MHz.
+the same drain voltage. The op-amp's offset over Rx returns into the diode node and counts twice,
+so it moves G by about 0.64% a millivolt. The op-amp is a two-stage amplifier with indirect Miller
+compensation. Its input pair, 2 x 10/8 nfet_01v8_lvt a side on a 1.1 uA tail, runs in moderate
+inversion, so the tail keeps its margin with rmir at its lowest (ss, code 63). Its output stage is
+one 10/8 pfet_01v8_lvt at 5 uA over four self-cascoded units. The 5 pF compensation capacitor from
+vb returns its current through a common-gate device on iref into the first stage's output, so the
+node that it sees is referred to vss and vb does not follow vdd above the loop's crossover, as it
+did with a Miller capacitor onto the output device's gate (doc/failures.rst 6.4). The loop crosses
+over at 0.20 to 0.43 MHz with at least 49.8 degrees of margin, and the op-amp draws 9.7 uA at tt.
 
 5 Bias
 ======
@@ -106,14 +109,14 @@ The bias lines are listed in the next table.
      - Made by
      - Feeds
    * - nbias
-     - iref through a transmission gate that pd opens
-     - every self-cascoded copy
+     - the iref pin itself, which keeps its level in power-down
+     - every self-cascoded copy, each cut between its two devices by pd
    * - pbias
      - two copies into an 8/8 pfet_01v8_lvt diode
-     - vbc's current, vbl, the hold level of the op-amp
+     - vbc's current and vbl
    * - vbl
      - two pbias copies into four 2/1 nfet_01v8 diodes
-     - the op-amp's tail and the buffer's sink, which sit low
+     - the op-amp's tail and, through an RC filter, the buffer's sink, which sit low
    * - vbc
      - a pbias copy into 56 kOhm above vb
      - every element's upper cascode
@@ -129,20 +132,26 @@ resistor corner.
 6 Hold and power-down
 =====================
 
-Two detectors pull their nodes low while vref (the 4/6 tap of the vcmo string) and iref (the pin
-itself) are present, each against a weak pull-up of two 0.42/16 pfet_01v8 in series. hold is
-asserted when either is missing or pd is high. hold clamps vb to vss and sets the op-amp's
-first-stage output to pre, a diode at the output stage's working density, so the Miller capacitor
-keeps its working charge. The output stage's current then runs into the clamp, which holds vb at
-72 to 86 mV over the corners, below M2's threshold. With vref missing the replica carries no
-current, and without hold the op-amp would drive vb to the rail, where M2 becomes a switch and M1
-saturates. hold also drives the pull-downs of the core and the buffer, so v1, vo and vout sit at
-vss whenever the loop is held. Driven by pd alone, they left v1 and vo to charge up on leakage
-while a reference was missing (doc/failures.rst 4.9).
+hold is asserted from the start of a supply ramp, because its own pull-up is lvt and conducts
+before the gate that releases it. Three detectors must agree before it is released: the supply
+comparator (half vdd against the iref pin's diode, so vdd above 1.44 to 1.56 V, with about 1 us of
+delay), the vref comparator (vcm above the supply string's half-vdd tap, so vref above 0.6 vdd,
+1.02 to 1.14 V, where the replica stays in triode at every corner) and the iref detector (the pin
+itself against a weak pull-up). Both comparators have about 40 mV of hysteresis, so hold makes
+exactly one transition at every release. vref's working range is therefore from 0.6 vdd to the
+1.2 V of the specification and a little above, and the cutoff follows iref/vref before trim.
 
-pd also opens nbias from iref and pulls it to vss, so every copy and every PMOS mirror fed by them
-is off. It opens the foot of the trim divider and of the vcmo string, and through hold pulls v1,
-vo and vout to vss. The iref pin keeps its diode.
+hold clamps vb to vss and sets the op-amp's first-stage output to pre, a stacked diode a little
+denser than the output stage's working point, fed by an eighth of a unit that stays on in
+power-down. holdb cuts the op-amp's tail, the o1 side's drains and its current buffers meanwhile,
+so pre holds o1 however long the power-down lasts, and at release vb starts to rise at once.
+hold also drives the pull-downs of the core and the buffer, so v1, vo and vout sit at vss whenever
+the loop is held, and it presets the vcmo buffer (section 9).
+
+In power-down every copy is cut between its two devices while its gates stay on iref, so
+reconnection moves no pin, and every PMOS mirror fed by the copies is off. pd opens the foot of
+the trim divider, of the vcmo string and of the supply detector's string, and through hold pulls
+v1, vo and vout to vss. The iref pin keeps its diode.
 
 7 Trim
 ======
@@ -208,7 +217,8 @@ current at cmh and cml, and the followers' own noise reaches vcmo above the cros
 the 6.7 pF on vcmo.
 
 While hold is asserted the stack and both follower drains are open, cmh is pulled to vdd and cml
-to vss, and vcmo is held on the tap. The integrating nodes then start near their levels at every
+to vss, and vcmo is held on the tap. At release both followers start fully on, and 30 kOhm in
+each drain holds their common current near 30 uA until the stack has moved their gates. The integrating nodes then start near their levels at every
 release, including the one after a supply ramp, where from vss they would take about 15 us to
 slew. In power-down the string's foot is open too and the tap sits at vref, so nothing in the
 buffer conducts and vcmo has only 0.2 V to move after pd falls.

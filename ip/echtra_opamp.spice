@@ -9,7 +9,8 @@
 * --------------------------------------------------------------------------------------------------
 * About 0.6 uA a side, so the loop crosses at 0.2 to 0.43 MHz with the 5 pF XCC. The input common
 * mode is rmir, lowest at ss. Offset sigma of the whole op-amp is 0.9 mV (10 mismatch seeds at tt,
-* schematic), mostly from the loads, which also carry the buffer current.
+* schematic), mostly from the loads, which also carry the buffer current. The offset moves G by
+* 0.64% a millivolt (see Rx in the tuning block), so about 0.6% of G's sigma.
 XM1A  d1   inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 XM1B  d1   inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 XM2A  o1p  inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
@@ -35,7 +36,7 @@ XWD   o1p  holdb o1   vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * the compensation current at low impedance and is referred to vss. Each buffer must carry more
 * than the tail, or o1 runs away while vb slews and vb overshoots after hold is released. The d1
 * copy keeps the load currents equal. holdb cuts both while hold is asserted, in power-down too,
-* because the o1 buffer would otherwise pull o1 far below the preset, whose diode takes 0.26 uA.
+* because the o1 buffer would otherwise pull o1 far below the preset, whose diode takes 0.31 uA.
 XMCD  d1   nbias cd   vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 XMCO  o1   nbias co   vss sky130_fd_pr__nfet_01v8_lvt w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 nf=1
 XRCD  cd   cdw  vss      sky130_fd_pr__res_high_po_0p35 l=160
@@ -46,9 +47,9 @@ XWCO  cow  holdb vss  vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=
 * --------------------------------------------------------------------------------------------------
 * Output stage
 * --------------------------------------------------------------------------------------------------
-* 5 uA, the sink's 10 uA less the 5 uA that vbc returns into vb. Drawn 10/8, a quarter wider than
-* the preset diode's density, so it sources about 1.2 uA over the sink when hold is released and
-* vb starts to rise at once. Wider kicks overshoot at the end of a slow supply ramp.
+* 5 uA, the sink's 10 uA less the 5 uA that vbc returns into vb. At the preset's level, a little
+* denser than its working point, it sources more than the sink when hold is released, so vb starts
+* to rise at once.
 XM6A  out  o1   s6   vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 
 * off while hold is asserted, so the preset output stage does not run into vb's clamp
