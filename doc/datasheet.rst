@@ -14,7 +14,7 @@ against an external reference, and a source follower drives a 2 pF ADC load.
 Each OTA element is an nfet_01v8_lvt in triode under two cascodes, so its transconductance is
 beta*Vds1, and Vds1 is set by the lower cascode's gate voltage vb. The tuning loop moves vb until
 a replica, built from the same element and driven at vcm plus and minus dV/2 from a divider on
-vref, has a transconductance of Iref'/(4*dV), with Iref' = 3.5*iref. A 6-bit trim code selects
+vref, has a transconductance of Iref'/(2*dV), with Iref' = 1.75*iref. A 6-bit trim code selects
 dV in geometric steps of 1.6%. Every bias comes from iref alone. The IP holds its loop off while a
 reference is missing, powers down from a pin, and gives the stage before its input common mode.
 
@@ -28,7 +28,7 @@ reference is missing, powers down from a pin, and gives the stage before its inp
             │ vb, vbc, vcp        │
      ┌──────┴──────────┴──────────┴───────────────────────┐
      │ TUNE: trim divider and tap switch tree, replica     │◄── vref, iref, pd, trim0..trim5
-     │ elements, two-stage Miller op-amp, bias, hold       │──► vcmo
+     │ elements, two-stage op-amp, bias, hold, vcmo buffer │──► vcmo
      └─────────────────────────────────────────────────────┘
 
 The transfer function from vin to vo is
