@@ -164,7 +164,8 @@ code 32 and 0.141 V at code 63.
 =========
 
 The figures below are from the probe bench on the sign-off netlist (extracted core, tuning block
-schematic), each corner at its own supply and temperature, code 32.
+schematic), each corner at its own supply and temperature, code 32
+(``signoff sim signoff/echtra.toml probe`` on the circuits of this document).
 
 .. list-table::
    :header-rows: 1
@@ -174,24 +175,24 @@ schematic), each corner at its own supply and temperature, code 32.
      - tt
      - ff
    * - replica g (uS)
-     - 37.84
-     - 38.13
-     - 38.33
+     - 37.76
+     - 38.06
+     - 38.29
    * - Iref' (uA)
-     - 35.03
-     - 35.22
-     - 35.35
+     - 17.52
+     - 17.61
+     - 17.66
    * - op-amp offset, X less rmir (mV)
-     - -0.081
-     - -0.030
-     - 0.014
+     - -0.521
+     - -0.217
+     - -0.025
    * - Vds1 of the replica (V)
      - 0.113
      - 0.159
      - 0.202
    * - vb (V)
      - 0.691
-     - 0.687
+     - 0.686
      - 0.689
 
 The mismatch record (``make mismatch``, doc/mismatch.rst) gives a cutoff sigma of 2.18% and a
@@ -223,9 +224,9 @@ release, including the one after a supply ramp, where from vss they would take a
 slew. In power-down the string's foot is open too and the tap sits at vref, so nothing in the
 buffer conducts and vcmo has only 0.2 V to move after pd falls.
 
-The figures below are from the schematic, by ``signoff sim signoff/echtra.toml BENCH --schematic``
-at each corner's own supply and temperature. The offset is the largest of the bench's 10 mismatch
-samples.
+The figures below are from the sign-off run (R1 of the datasheet: extracted core, tuning block
+and buffer as schematic), at each corner's own supply and temperature. The offset is the range of
+the row's 10 mismatch samples at tt.
 
 .. list-table::
    :header-rows: 1
@@ -235,24 +236,24 @@ samples.
      - tt
      - ff
    * - vcmo shift, 10 uA drawn (mV)
-     - 0.447
-     - 0.166
-     - 0.185
+     - 0.496
+     - 0.169
+     - 0.191
    * - vcmo shift, 10 uA driven in (mV)
-     - 0.364
-     - 0.259
-     - 0.248
-   * - vcmo less 5/6 of vref, largest of 10 samples (mV)
-     - 3.82
-     - 3.63
-     - 3.49
+     - 0.405
+     - 0.292
+     - 0.285
+   * - vcmo less 5/6 of vref, 10 samples (mV)
+     -
+     - 0.35 to 2.20
+     -
    * - wake-up, vout within 1 mV (us)
-     - 6.72
-     - 6.45
-     - not run
+     - 5.61
+     - 5.17
+     - 5.99
 
-At tt and 85 C the noise bench gives 183.6 uVrms at vout, of which the string and the buffer make
-37.7 uVrms (4.2% of the noise power). The largest shares are the tap side's copy XVKA (16.0 uVrms),
+At tt and 85 C the noise bench gives 183.7 uVrms at vout (doc/power_noise.rst, schematic), of which
+the string and the buffer make 37.8 uVrms (4.2% of the noise power). The largest shares are the tap side's copy XVKA (16.0 uVrms),
 the vcmo side's copy XVKB (14.6), the NMOS follower XVON (12.5) and the NMOS mirror XVMO and XVMD
 (11.1 and 10.6). At vcmo itself, a .noise run of the whole filter at tt and 85 C gives 44.9 uVrms
 from 1 kHz to 10 MHz. A 5 mV step of the tap settles without overshoot at ss, tt and ff with up to
