@@ -99,7 +99,7 @@ Every figure of this datasheet assumes the conditions in the next table.
    * - Output load
      - 2 pF
    * - vref
-     - 1.2 V from a low-impedance source
+     - 1.2 V from a low-impedance source; the loop is held below 0.6 vdd (1.02 to 1.14 V)
    * - iref
      - 10 uA from a high-impedance source
    * - Trim pins and pd
@@ -109,11 +109,17 @@ The corners are tt (1.8 V, 27 C, typical resistors and capacitors), ss (1.7 V, -
 resistors and capacitors) and ff (1.9 V, 85 C, low resistors and capacitors). Noise is taken at
 85 C at each corner.
 
+Before trim the cutoff follows iref/vref, because the loop sets G to Iref'/(2*dV) and dV is a
+fixed share of vref: a vref 5% high gives a cutoff about 5% low, and iref 5% high one about 5%
+high. The trim, made once with the part's own references, takes that error out with the rest.
+vref's working range is from 0.6 vdd, below which hold stays asserted, to the 1.2 V of the
+specification and the few percent above it that the trim's reach allows.
+
 4 Modes
 =======
 
 The supply current (from vdd and vref together, settled) in each mode is given in the next table
-(refs and pd benches, R1).
+(refs and pd benches, R1). The iref pin's own diode current is not counted.
 
 .. list-table::
    :header-rows: 1
@@ -125,34 +131,55 @@ The supply current (from vdd and vref together, settled) in each mode is given i
      - ff (uA)
    * - Operation
      - pd low, references present
-     - 391.6
-     - 363.1
-     - 419.3
+     - 286.6
+     - 263.4
+     - 310.9
    * - vref missing
      - vref at 0 V, iref present; hold asserted
-     - 135.1
-     - 134.1
-     - 127.1
+     - 63.9
+     - 63.0
+     - 65.6
    * - iref missing
      - iref at 0, vref present; every copy off
-     - 7.4
-     - 6.8
-     - 8.2
+     - 9.1
+     - 8.4
+     - 10.1
    * - Power-down
      - pd high, both references present
-     - 0.072
-     - 0.077
-     - 0.151
+     - 0.283
+     - 0.256
+     - 0.734
 
-A missing or late reference asserts hold, which clamps vb below M2's threshold and pulls v1, vo
-and vout to vss, so no element carries current and every output sits at a defined level. In
-power-down hold is asserted too, every bias copy is off, and the trim divider's and the vcmo
-string's feet are open. While hold is asserted the vcmo buffer's stack and output drains are open
-and vcmo is held on the string's tap. In power-down the tap carries no current and sits at vref,
-so vcmo returns only 0.2 V at wake-up. With iref missing the string still runs and vcmo sits at
-5/6 of vref, unbuffered. With vref missing vcmo sits at vss. The iref pin keeps its diode, so an
-iref source that stays on still flows. After pd falls, vb settles within 1% in at most 6.9 us and vo in at
-most 7.7 us.
+hold is asserted from the start of a supply ramp and stays asserted until vdd is above 1.44 to
+1.56 V, vref is above 0.6 vdd (1.02 V at 1.7 V, 1.14 V at 1.9 V) and iref flows, and it is
+asserted in power-down. It clamps vb to vss and pulls v1, vo and vout to vss, so no element
+carries current and every output sits at a defined level. It makes exactly one transition at
+every release (ramp and wake bench rows, R1). In power-down every bias copy is cut between its two
+devices while its gates stay on the iref pin, and the trim divider's, the vcmo string's and the
+supply detector's feet are open. The op-amp's preset, an eighth of a unit, stays on, so wake-up
+starts from the same state however long the power-down lasted. The iref pin keeps its diode, so an
+iref source that stays on still flows.
+
+vcmo's level in each mode is given in the next table (runs of the tuning block at tt, ss and ff,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Mode
+     - vcmo
+   * - Operation
+     - 5/6 of vref, buffered, within 0.5 mV for 10 uA either way
+   * - Power-down
+     - vref, through the tap, unbuffered
+   * - vref missing
+     - vss, through the tap
+   * - iref missing
+     - 5/6 of vref, unbuffered
+
+After pd falls, vb settles within 0.1% in at most 6.1 us, and vo and vout within 1 mV in at most
+6.6 and 6.0 us (wake bench, R1). After a 1 us supply ramp vout settles within 1 mV in at most
+12.1 us, and vb overshoots its final value by at most 34.9 mV (startup bench, R1).
 
 5 Trim procedure
 ================
@@ -195,73 +222,103 @@ figure. The runs are named in section 11.
    * - HD3 at vout
      - 200 kHz, 400 mVpp, code 32
      - at most -40 dBc
-     - -51.7 / -46.8 / -53.6 dBc
-     - -52.2 to -50.8 dBc; sigma 0.50 / 0.89 / 0.42 dB
+     - -51.4 / -46.5 / -53.5 dBc
+     - -51.9 to -50.3 dBc; sigma 0.56 / 1.01 / 0.46 dB
      - R1, R3
    * - HD3, stretch
      - as above
      - at most -45 dBc
-     - -46.8 dBc (ss), met
+     - -46.5 dBc (ss), met
      -
      - R1
    * - HD3 at the trimmed code
      - as above, -40 and 85 C
      - at most -40 dBc
-     - -49.1 dBc (ff, -40 C)
+     - -48.7 dBc (ff, -40 C)
      -
      - R1
    * - HD3 at code 48, 85 C (own row)
-     - the code of a part 3 sigma below the ss mean
+     - the code of a part 3 sigma below the ss mean (R8)
      - at most -40 dBc
-     - -51.7 dBc (ss)
+     - -54.8 / -51.8 / -54.8 dBc
      -
      - R1
    * - Cutoff, untrimmed
      - code 32
      - 0.85 to 1.15 MHz
-     - 0.984 / 0.861 / 1.138 MHz
-     - 0.954 to 1.016 MHz; sigma 2.18% / 3.68% / 1.64%
+     - 0.979 / 0.856 / 1.133 MHz
+     - 0.938 to 1.005 MHz; sigma 2.69% / 4.40% / 1.94%
      - R1, R3
    * - Cutoff, trimmed
      - code from the 27 C, 1.8 V search
      - 0.97 to 1.03 MHz
-     - 1.000 / 1.004 / 1.003 MHz (codes 33, 41, 25)
+     - 0.996 / 0.999 / 1.000 MHz (codes 33, 41, 25)
      - 0.992 to 1.008 MHz, ten samples at ss and ff
      - R1
    * - Cutoff over temperature and supply
      - trimmed code, -40 to 85 C, 1.7 to 1.9 V
      - 0.94 to 1.06 MHz
-     - 0.991 to 1.015 MHz
+     - 0.987 to 1.011 MHz
      -
      - R1
    * - Gain at 10 kHz
      - code 32
      - -1 to 0 dB
-     - -0.58 / -0.61 / -0.51 dB
-     - -0.64 to -0.48 dB; sigma 0.108 / 0.177 / 0.079 dB
+     - -0.45 / -0.48 / -0.37 dB
+     - -0.50 to -0.34 dB; sigma 0.108 / 0.176 / 0.082 dB
      - R1, R3
    * - Q at vo (own row)
      - code 32
      - 0.69 to 0.73
-     - 0.708 / 0.693 / 0.727
-     - sigma 0.007 / 0.011 / 0.004
+     - 0.705 / 0.691 / 0.724
+     - sigma 0.007 / 0.011 / 0.004; 12 of 20 ss samples below 0.69
      - R1, R3
    * - Output noise
      - 1 kHz to 10 MHz, 85 C
      - at most 250 uVrms
-     - 185.9 / 176.3 / 196.2 uVrms
+     - 183.0 / 172.4 / 194.4 uVrms
+     -
+     - R1
+   * - Output noise, budget (own row)
+     - as above, tt
+     - at most 170 uVrms
+     - 183.0 uVrms, open
      -
      - R1
    * - Dynamic range
      - 400 mVpp over the noise, 85 C
      - at least 55 dB
-     - 57.6 / 58.1 / 57.2 dB
+     - 57.8 / 58.3 / 57.2 dB
+     -
+     - R1
+   * - Dynamic range, budget (own row)
+     - as above, tt
+     - at least 58.5 dB
+     - 57.8 dB, open
      -
      - R1
    * - Power
      - tt, 400 mVpp at 200 kHz
      - at most 0.8 mW
-     - 0.706 mW
+     - 0.517 mW
+     -
+     - R1
+   * - Power, budget (own row)
+     - as above
+     - at most 0.55 mW
+     - 0.517 mW
+     -
+     - R1
+   * - Supply rejection, vout over vdd (own rows)
+     - 10 kHz / 200 kHz / 1 MHz
+     - at most -35 dB
+     - -52.2, -36.0, -44.7 / -47.5, -36.3, -44.7 / -47.8, -34.8, -42.5 dB; 200 kHz open at ff
+     -
+     - R1
+   * - Supply rejection at 10 MHz (own row)
+     - vout over vdd
+     - at most -30 dB
+     - -35.7 / -36.3 / -35.0 dB
      -
      - R1
    * - Rejection, typical
@@ -279,85 +336,97 @@ figure. The runs are named in section 11.
    * - Start-up of vb
      - supply ramp end to 1%
      - at most 50 us
-     - 1.32 / 2.81 / 2.31 us
-     -
-     - R1
-   * - Start-up of Vds1 (own row)
-     - supply ramp end to 1%
-     - at most 50 us
-     - 1.48 / 3.21 / 2.50 us
+     - 7.98 / 11.72 / 6.21 us
      -
      - R1
    * - Start-up with late references (own row)
-     - vref and iref 20 us after vdd
+     - vref and iref 20 us after vdd, vb to 0.1%
      - at most 50 us
-     - 6.35 / 6.72 / 5.77 us
+     - 9.74 / 12.31 / 7.99 us
      -
      - R1
    * - Start-up at the code ends (own row)
      - codes 0 and 63
      - at most 50 us
-     - 2.90 us (ss, code 63)
+     - 12.46 us (ss, code 63)
+     -
+     - R1
+   * - Supply ramp of 1 us (own rows)
+     - vb over final; supply peak over final; vout to 1 mV; hold edges
+     - 50 mV; 1.2; 50 us; exactly 2
+     - 34.9 mV (ff); 1.056 (ff); 12.1 us (ss); 2
+     -
+     - R1
+   * - Supply ramp of 100 us (own rows)
+     - as above
+     - 50 mV; 1.2; 50 us; exactly 2
+     - 2.7 mV (ss); 1.00; 3.3 us (ss); 2
+     -
+     - R1
+   * - Wake-up (own rows)
+     - from the powered-down operating point: hold edges; vb to 0.1%; vo and vout to 1 mV
+     - exactly 1; at most 10 us each
+     - 1; 6.09 / 6.09 / 5.70 us; vo 6.42 / 6.65 / 6.25 us; vout 5.17 / 5.61 / 5.99 us
      -
      - R1
    * - Tuning loop phase margin
      - code 32
      - at least 45 deg
-     - 65.8 / 62.0 / 68.6 deg
+     - 59.3 / 64.3 / 55.7 deg
      -
      - R1
    * - Phase margin at the code ends (own row)
      - codes 0 and 63
      - at least 45 deg
-     - 52.8 deg (ss, code 0)
+     - 49.8 deg (ff, code 0)
      -
      - R1
    * - Supply current, vref missing (own row)
      - vref at 0 V, iref present, over normal
      - at most 1
-     - 0.345 / 0.369 / 0.303
+     - 0.223 / 0.239 / 0.211
      -
      - R1
    * - Supply current, iref missing (own row)
      - iref at 0, vref present, over normal
      - at most 1
-     - 0.019 / 0.019 / 0.020
+     - 0.032 / 0.032 / 0.033
      -
      - R1
    * - Supply current, vref late (own row)
      - before vref arrives 20 us after vdd, over normal
      - at most 1
-     - 0.345 / 0.369 / 0.303
+     - 0.223 / 0.239 / 0.210
      -
      - R1
    * - Supply current in power-down (own rows)
-     - pd high, settled
+     - pd high, settled; the iref pin's diode not counted
      - at most 1 uA at tt, 5 uA at every corner
-     - 0.072 / 0.077 / 0.151 uA
+     - 0.283 / 0.256 / 0.734 uA
      -
      - R1
-   * - Wake-up of vb (own row)
-     - pd falling to 1%
-     - at most 10 us
-     - 6.62 / 6.91 / 6.68 us
+   * - vcmo under load (own rows)
+     - plus and minus 10 uA DC
+     - at most 2 mV
+     - 0.17, 0.29 / 0.50, 0.40 / 0.19, 0.29 mV
      -
      - R1
-   * - Wake-up of vo (own row)
-     - pd falling to 1%
-     - at most 10 us
-     - 7.06 / 7.69 / 6.72 us
+   * - vcmo less 5/6 of vref (own row)
+     - ten mismatch samples at tt
+     - at most 5 mV
      -
+     - 0.35 to 2.20 mV
      - R1
    * - Model cutoff against transistors
      - code 32, same corner
      - at most 2%
-     - 0.38 / 0.31 / 0.53%
+     - 0.36 / 0.26 / 0.50%
      -
      - R1
    * - Model cutoff (own row)
      - code 32
      - 0.85 to 1.15 MHz
-     - 0.980 / 0.858 / 1.132 MHz
+     - 0.976 / 0.854 / 1.128 MHz
      -
      - R1
    * - Cutoff at vo, drawn core alone
@@ -370,13 +439,12 @@ figure. The runs are named in section 11.
 Every figure of R1 and R2 simulates the drawn core's extraction (capacitance only) with the
 tuning block and the buffer as schematic, because those two blocks are not drawn yet. signoff's
 own table labels these rows "schematic" for that reason. The stretch row is printed and gates
-nothing. The mismatch record runs on the schematic.
+nothing. The mismatch record runs on the schematic. Three own rows are open and stand in
+signoff/pending: the noise and dynamic range budgets, which three attempts show out of reach
+without a core that costs Q or power, and the supply rejection at 200 kHz at ff, set by the vcmo
+buffer (doc/failures.rst 6.7 and 6.8).
 
-The cutoff moves -10.8% (tt), -13.0% (ss) and -9.6% (ff) per 100 mV of input level (R7,
-schematic), because each element's g follows its own current (doc/failures.rst 4.8). The untrimmed
-rows hold at every corner at 1.0 V but not 10 mV either side, the trimmed cutoff row from 0.98 to
-1.02 V, the Q row from 0.93 to 1.0 V, and the gain and HD3 rows from 0.9 to 1.1 V. The input's DC
-level should come from vcmo.
+@CMWINDOW@
 
 7 Distortion
 ============
@@ -394,26 +462,27 @@ table gives HD2 and HD3 at vout and at vo from the tran bench at 400 mVpp and 20
      - HD2 at vo (dBc)
      - HD3 at vo (dBc)
    * - tt
-     - -30.1
-     - -51.7
-     - -30.1
-     - -52.0
+     - -30.2
+     - -51.4
+     - -30.2
+     - -51.6
    * - ss
-     - -27.1
-     - -46.8
-     - -27.1
-     - -47.0
+     - -27.3
+     - -46.5
+     - -27.2
+     - -46.7
    * - ff
-     - -32.4
+     - -32.6
+     - -53.5
+     - -32.6
      - -53.6
-     - -32.4
-     - -53.9
 
-The follower runs on a constant sink, so its current moves 2.7 to 3.6% over the signal (margin
-bench at the crossings, R5) and its own distortion is small beside the core's: HD3 at vout and at
-vo agree within 0.3 dB. HD2 at vout and vo agree within 0.1 dB, so it is the core's. The
-difference of each OTA's two inputs cancels the elements' second-order term only where vo follows
-vin, so HD2 falls at low frequency and rises toward the cutoff.
+The follower runs on a constant sink, so its current moves 5.1 to 6.0% peak to peak over the
+signal (margin bench at the crossings, R5), and its drain follows its source under the bootstrapped
+cascode. Its own distortion is small beside the core's: HD3 at vout and at vo agree within 0.2 dB.
+HD2 at vout and vo agree within 0.1 dB, so it is the core's. The difference of each OTA's two inputs
+cancels the elements' second-order term only where vo follows vin, so HD2 falls at low frequency and
+rises toward the cutoff.
 
 The model records of HD3 and HD2 against amplitude and frequency (doc/records.rst, R4) were made
 on the design before the bias, reference and trim work, with the 13 kOhm buffer load and HD3 at
@@ -485,17 +554,17 @@ the two cutoffs (R1).
      - Transistors (MHz)
      - Error (%)
    * - tt
-     - 0.9802
-     - 0.9839
-     - -0.38
+     - 0.9759
+     - 0.9794
+     - -0.36
    * - ss
-     - 0.8578
-     - 0.8605
-     - -0.31
+     - 0.8539
+     - 0.8562
+     - -0.26
    * - ff
-     - 1.1316
-     - 1.1377
-     - -0.53
+     - 1.1278
+     - 1.1335
+     - -0.50
 
 On the previous design, the model's HD3 at 400 mVpp and 200 kHz lay within 1.5 dB of the
 transistors' at every corner, and its cutoff within 0.58% of theirs at codes 0, 16 and 31 at every
@@ -525,10 +594,11 @@ Each figure above names one of the runs in the next table.
      - Command
      - Netlist
    * - R1
-     - ``signoff run signoff/echtra.toml``
+     - ``signoff run signoff/echtra.toml``, in the CI run of commit f8cdbe1, whose circuits are
+       those of this document
      - extracted core, tuning block and buffer as schematic; model rows from the model bench
    * - R2
-     - ``signoff run signoff/echtra_core.toml``
+     - ``signoff run signoff/echtra_core.toml``, in the same CI run
      - extracted core, with the tuning block and buffer as schematic around it
    * - R3
      - ``make mismatch`` (doc/mismatch.rst)
@@ -545,9 +615,15 @@ Each figure above names one of the runs in the next table.
    * - R7
      - ``make cmwindow`` (doc/common_mode.rst)
      - schematic, input level from 0.9 to 1.1 V
+   * - R8
+     - ``make reach`` (doc/trim_reach.rst)
+     - schematic, codes 0, 32 and 63 at tt, ss and ff, and the triode margin at ss, 85 C, 1.7 V
+   * - R9
+     - ``make power-noise`` (doc/power_noise.rst)
+     - schematic, supply current of each block and noise by device at tt
 
-R3 and R7 were made before the core's and buffer's pull-downs moved from pd to hold. Both are
-low in operation, so those runs simulate the same filter; R1, R2, R5 and R6 were made after it.
+R3, R5, R7, R8 and R9 were made on the circuits of R1. R6 and R4 were made on earlier circuits and
+were not made again.
 
 The curves are drawn by tools/plots.py: the response from R1 (``make plots``), and the
 distortion and trim curves from R4. tools/plot_layout.py draws the layout.

@@ -611,3 +611,20 @@ cascode bias vcp were tried (4.4), each from the margin record of its time.
 
 The third is the design. The aim is missed for these devices at those conditions only, and
 doc/margins.rst lists them with the reason.
+
+6.9 Cutoff sigma and Q in the mismatch record
+---------------------------------------------
+
+The mismatch record of the present circuits (doc/mismatch.rst, 60 seeds at tt and 20 at ss and
+ff, schematic) gives a cutoff sigma of 2.69% at tt, 4.40% at ss and 1.94% at ff, against 2.18%,
+3.68% and 1.64% before this work and the 2.3% at tt that the power work had to keep. Two changes
+raised it. The replica went from four elements a side to two, which halved its current and
+doubled its own share of the cutoff's variance, and the op-amp's offset sigma grew from about
+0.5 to 1.25 mV, because its loads now also carry the current buffers' current. At 0.64% of G a
+millivolt the offset is 0.80% of cutoff sigma at tt, 8.8% of the variance. The miss stands in
+signoff/pending. Larger op-amp loads would take back most of the offset's share, and the
+replica's share needs its four elements back, which costs 100 uA against the power budget. Q is
+below 0.69 in 12 of the 20 ss samples (0.661 to 0.707, mean 0.689) and in one of the 60 tt
+samples (0.685). The Q row is judged on the nominal part at each corner, where it reads 0.705,
+0.691 and 0.724 (R1 of the datasheet), and ss has 0.001 to spare. Q moves with the cutoff, and so
+with the MIM corner and mismatch (4.7).

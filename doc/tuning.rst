@@ -195,8 +195,9 @@ schematic), each corner at its own supply and temperature, code 32
      - 0.686
      - 0.689
 
-The mismatch record (``make mismatch``, doc/mismatch.rst) gives a cutoff sigma of 2.18% and a
-10 kHz gain sigma of 0.108 dB at tt. doc/failures.rst, section 5, lists what this leaves open.
+The mismatch record (``make mismatch``, doc/mismatch.rst) gives a cutoff sigma of 2.69% and a
+10 kHz gain sigma of 0.108 dB at tt, and an op-amp offset sigma of 1.25 mV, 8.8% of the cutoff's
+variance. doc/failures.rst, sections 5 and 6.9, lists what this leaves open.
 
 9 Common-mode output
 ====================
