@@ -8,7 +8,8 @@ the landed design, and before the bias, reference and trim work. Each finding is
 with its failing case, severity, the fix or the reason for none, and the test or run that covers
 it. Rows, benches and runs are named as in signoff/echtra.toml and the Makefile. Sections 1 and 2
 give figures of the first cut (schematic). Sections 3 to 5 give figures of the design of their
-time, each naming its run. Sections 6 to 8 give figures of the present design.
+time, each naming its run. Sections 6 to 8 give figures of the design of their time, and
+sections 9 and 10 those of the present design.
 
 1 First review
 ==============
@@ -496,3 +497,165 @@ layout were not checked. The findings are listed below.
      - minor
      - The detector sits on the 4/6 tap of the vcmo string.
      - vref_late row; late bench.
+
+9 Review of the bias, references and modes work
+===============================================
+
+After the bias, reference and trim work had landed, a review read the netlists and the
+waveforms of every mode change at tt, ss and ff, a power and noise breakdown by block, and runs
+that the sign-off did not make. Its figures are from the schematic at code 32, on the design of
+that time. R1 in the last column is the sign-off run named in the datasheet's section 11. The
+findings are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - BR1
+     - At every wake-up hold released, asserted again for 0.23 to 0.29 us and released again,
+       because reconnecting the discharged nbias line pulled the iref pin from 0.8 to 0.11 V and
+       the iref detector read it as missing.
+     - serious
+     - Every copy keeps its gates on iref in power-down and is cut between its two devices; the
+       supply and vref comparators have hysteresis.
+     - wake_hold: exactly one edge at tt, ss and ff (R1 of the datasheet).
+   * - BR2
+     - hold never asserted during a 1 us supply ramp. vb peaked 70% over its final value at ff,
+       the supply current 1.73 times its final value, and vo overshot by 263 mV.
+     - serious
+     - hold is asserted from the start of the ramp, and a supply comparator keeps it until vdd
+       passes 1.44 to 1.56 V and the tail's delay has run out.
+     - ramp_fast_* and ramp_slow_* (1 us and 100 us ramps): vb at most 34.9 mV over final, supply
+       peak at most 1.056 of final, two hold edges at every corner (R1).
+   * - BR3
+     - Wake-up took 6.6 to 6.9 us because the op-amp's preset floated in power-down, and the
+       wake-up rows read vb and vo to 1%.
+     - serious
+     - The preset is a diode fed by a tenth of a unit that stays on in power-down. The rows read vb
+       to 0.1% and vo and vout to 1 mV.
+     - wake_vb, wake_vo and wake_vout: vb 5.70 to 6.09 us, vo 6.25 to 6.65 us, vout 5.17 to 5.99 us
+       (R1).
+   * - BR4
+     - vout/vdd was -29.8 dB at 200 kHz and -23.1 dB at 1 MHz at tt, and vdd reached vb at +2.8 dB
+       at 1 MHz through the op-amp's Miller capacitor.
+     - serious
+     - The op-amp's compensation current returns through a common-gate device into a node referred
+       to vss, and the follower's drain sits under a bootstrapped cascode (doc/failures.rst 6.4 and
+       6.5).
+     - psrr_10k, psrr_200k, psrr_1m and psrr_10m: -52.2 to -47.5 dB at 10 kHz, -36.3 to -34.8 dB at
+       200 kHz, -44.7 to -42.5 dB at 1 MHz, -36.3 to -35.0 dB at 10 MHz (R1); 200 kHz at ff is open,
+       set by the vcmo buffer (doc/failures.rst 6.8).
+   * - BR5
+     - vcmo was a 38 to 45 kOhm tap, 1.2 V in power-down and 0 V with vref missing.
+     - serious
+     - vcmo is buffered by a unity-gain amplifier on the tap; its levels in each mode are in the
+       datasheet.
+     - vcmo_load_pos, vcmo_load_neg: at most 0.50 mV for 10 uA either way at every corner (R1).
+   * - BR6
+     - Power was 0.706 mW at tt, half of it the replica with its mirror and Iref'.
+     - serious
+     - Two elements a side in the replica, Iref' of seven units, a leaner op-amp and buffer.
+     - power_budget: 0.517 mW at tt (R1); the mismatch record: cutoff sigma 2.69% at tt (make
+       mismatch), over the 2.3% that this work had to keep, open in signoff/pending.
+   * - BR7
+     - Noise was 186.6 uVrms at tt and 85 C, 12% of its power from the buffer's sink bias.
+     - serious
+     - The sink's gates take vbl through an RC filter, and a source resistor cuts the sink's
+       transconductance 2.5 times. The 170 uVrms budget is still missed (doc/failures.rst 6.7).
+     - noise_budget: 183.0 uVrms at tt and 85 C (R1), open; make power-noise (doc/power_noise.rst).
+   * - BR8
+     - The op-amp's offset moves G by 0.64% a millivolt, not the 0.3% that the netlist said.
+     - minor
+     - Comment corrected; the offset's share of the cutoff's variance is in the mismatch record.
+     - make mismatch (doc/mismatch.rst): offset sigma 1.25 mV at tt, 0.80% of the cutoff's sigma and
+       8.8% of its variance.
+   * - BR9
+     - The margin bench took its threshold from a 4/4 probe and overstated the triode margin by
+       16 mV; the margin against BSIM's vdsat was not recorded.
+     - minor
+     - The probe is one finger drawn as in the element, and both definitions are recorded.
+     - make reach (doc/trim_reach.rst): at ss, 85 C, 1.7 V and the trough, 112 to 122 mV by VGS - VT
+       - VDS and 70 to 78 mV by vdsat at code 32, and 48 to 56 mV and 6 to 13 mV at code 50, the
+       code that a 3-sigma ss part needs.
+   * - BR10
+     - Records missing or wrong: the cutoff at codes 0 and 63, the trim's reach, the margin at
+       code 48, Q below 0.69 in ss samples, the 50 mV saturation aim, machine paths in two files,
+       a wall-clock limit on every ngspice run, the power-down rows' text, resistors missing from
+       the noise contributors, and the follower's current swing quoted at half its size.
+     - minor
+     - Each corrected or recorded: doc/trim_reach.rst, doc/failures.rst 6.8 and 6.9, the rows'
+       text, tools/kit.py without a time limit, benches/post.py and the margin bench.
+     - make reach; the pytest suite (contributors with resistors).
+
+10 Review of the revision after the bias, references and modes work
+===================================================================
+
+Before the revision was built, one fresh reviewer was given the specification and the revised
+plan only, and worked the plan's budgets and cases by hand and by single-block runs. The findings
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RW1
+     - The follower's drain alone passed vdd to vout at -36.7 dB, so no -35 dB row could hold with
+       the vb path near -23 dB.
+     - serious
+     - The follower's drain sits under a cascode whose gate rides one diode above vout, and the
+       deep n-well is tied to that drain. The drain path alone reads about -60 dB up to 1 MHz
+       and -50 dB at 10 MHz at every corner (scratch bench of the buffer alone, schematic).
+     - the psrr rows.
+   * - RW2
+     - Every bench drove vin's level from an ideal source, so the vcmo buffer's offset and noise
+       reached no row.
+     - serious
+     - The benches take vin's level from vcmo through an ideal follower; an own row bounds vcmo
+       less 5/6 of vref under mismatch.
+     - vcmo_offset: 0.35 to 2.20 mV over ten samples at tt (R1); ac, noise, tran, trim, function, pd
+       and the sequencing benches.
+   * - RW3
+     - A 1:1 bias for the buffer's sink would cost 30 uA, and a filtered gate would delay vout.
+     - serious
+     - A filtered gate, 1.1 us, with the rows on vout in start-up and wake-up.
+     - power_budget; wake_vout and the ramp rows on vout.
+   * - RW4
+     - A stored preset would drift by leakage over a long power-down; a driven one costs current.
+     - serious
+     - The preset is driven, 0.26 uA from a tenth of a unit, counted in the power-down rows. The
+       wake bench starts from the powered-down operating point and checks its convergence.
+     - wake_hold, wake_vb; pd_current_typical: 0.283 uA at tt (R1).
+   * - RW5
+     - Two start-up rows read an inner node of the tuning block, which its extraction will rename.
+     - serious
+     - The rows read vb.
+     - startup_late (late.vb_settle_us) and the ramp rows.
+   * - RW6
+     - A start-up row on vb at most 1.10 times its final value was loose against Vds1.
+     - minor
+     - vb at most 50 mV over its final value, with the loop released from its preset.
+     - ramp_fast_vb_over and ramp_slow_vb_over.
+   * - RW7
+     - The vref detector read vref as present from 0.8 to 1.0 V, where the replica can leave
+       triode at ss and 85 C.
+     - minor
+     - vref counts as present once 5/6 of it passes the supply string's half-vdd tap, that is
+       above 0.6 vdd (1.02 to 1.14 V); the datasheet states vref's working range.
+     - vref_late and vref_missing (refs bench).
+   * - RW8
+     - A 0.1% band on vb is the size of the default reltol, and the reader took the last sample as
+       the final value.
+     - minor
+     - The benches that read the band run with reltol 1e-4 and take the final value from a window
+       well after the deadline.
+     - wake_vb and startup_late.

@@ -21,7 +21,7 @@ TARGET    = 1.0e6
 SIGMAS    = 3
 MISMATCH  = ROOT / "doc" / "mismatch.rst"
 RECORD    = ROOT / "doc" / "trim_reach.rst"
-ROW_CODE  = 48
+ROW_CODE  = 50
 
 # the margin's condition: ss at its hot end and the lowest supply, at the input's trough
 MARGIN_CONDITION = {"temp": 85, "vdd": 1.7}
