@@ -248,3 +248,45 @@ def figures(log):
     for match in re.finditer(pattern, log):
         found[match.group(1).lower()] = float(match.group(2))
     return found
+
+
+# --------------------------------------------------------------------------------------------------
+# Records
+# --------------------------------------------------------------------------------------------------
+
+def logical_lines(text):
+    """SPICE lines with their '+' continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def revision():
+    """The commit that a record is made on, as git describe gives it."""
+    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
+                          capture_output=True, text=True)
+    if done.returncode != 0:
+        raise KitError(f"git describe failed: {done.stderr.strip()}")
+    return done.stdout.strip()
+
+
+def rst_table(intro, header, rows):
+    """A sentence and a list-table, as the records write them."""
+    lines = [intro, "", ".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def write_record(text, doc):
+    """A record into its file, or to standard output for '-'."""
+    if doc == "-":
+        print(text)
+    else:
+        Path(doc).write_text(text)
+        print(f"wrote {Path(doc).name}")

@@ -62,8 +62,10 @@ ROLES = [
     ("echtra_tune",    "XMWA", "composite", "lower device of a self-cascoded bias unit"),
     ("echtra_tune",    "XMZA", "composite", "lower device of the preset's self-cascoded unit"),
     ("echtra_tune",    "XMZE", "composite", "upper device of the preset's stacked diode"),
-    ("echtra_tune",    "XVT[AB]", "composite", "lower device of a self-cascoded tail unit of the vcmo buffer"),
-    ("echtra_opamp",   "XM6S", "switch", "hold switch of the op-amp's output stage, on in operation"),
+    ("echtra_tune",    "XVT[AB]", "composite",
+     "lower device of a self-cascoded tail unit of the vcmo buffer"),
+    ("echtra_opamp",   "XM6S", "switch",
+     "hold switch of the op-amp's output stage, on in operation"),
 ]
 
 # Devices that may sit under AIM at a named condition and input, with the reason.
@@ -78,8 +80,8 @@ EXCEPTIONS = {
                                           "limit as the OTAs' mirrors",
     ("echtra_ota*", "XM7", "ss*", 1.2): "at 1.7 V the 0.5 V from vdd to a 1.2 V output holds the "
                                         "lower device and the output cascode together",
-    ("echtra_tune", "XVDP", "ff*", None): "a diode of the vcmo buffer's stack at 0.3 uA, whose VDS is "
-                                          "its own VGS and cannot leave saturation",
+    ("echtra_tune", "XVDP", "ff*", None): ("a diode of the vcmo buffer's stack at 0.3 uA, whose "
+                                           "VDS is its own VGS and cannot leave saturation"),
 }
 
 

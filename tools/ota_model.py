@@ -255,15 +255,6 @@ def ota_block(header, blocks, name, point, folder):
 # Model filter
 # --------------------------------------------------------------------------------------------------
 
-def _joined(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
 
 def core_capacitors(netlist_text):
     """The core's MIM units and wire capacitance on its signal nets, as netlist lines.
@@ -271,7 +262,7 @@ def core_capacitors(netlist_text):
     A wire capacitor to a net other than vin, v1, vo or vss is taken to vss.
     """
     body = None
-    for line in _joined(netlist_text):
+    for line in kit.logical_lines(netlist_text):
         fields = line.split()
         if not fields:
             continue

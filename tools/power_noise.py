@@ -8,7 +8,6 @@ import importlib.util
 import math
 import re
 import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -32,24 +31,13 @@ class PowerNoiseError(Exception):
 # Netlist with a supply source for each block
 # --------------------------------------------------------------------------------------------------
 
-def logical_lines(text):
-    """SPICE lines with their '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def split_block(text, block):
     """The block's subcircuit with each group's vdd behind its own zero-volt source.
 
     An instance of a project subcircuit is a group of its own; every kit device belongs to the
     section whose ruled title it sits under. Returns the new text and the groups, by source name.
     """
-    lines = logical_lines(text)
+    lines = kit.logical_lines(text)
     out, groups, labels = [], {}, {}
     inside, section, rule = False, "top", False
     for index, line in enumerate(lines):
@@ -168,26 +156,10 @@ def noise_group(device, labels):
 # Record
 # --------------------------------------------------------------------------------------------------
 
-def revision():
-    done = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        raise PowerNoiseError(f"git describe failed: {done.stderr.strip()}")
-    return done.stdout.strip()
-
-
 def shown(device):
     """A noise entry as an instance path, without ngspice's model suffix."""
     device = re.sub(r"\.msky130_fd_pr__\w+$", "", device)
     return re.sub(r"^([mr]\.)?xdut\.", "", device)
-
-
-def table(intro, header, rows):
-    lines = [intro, "", ".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines + [""]
 
 
 def record(groups, labels, found, vdd, vref, total, devices, commit):
@@ -210,8 +182,8 @@ def record(groups, labels, found, vdd, vref, total, devices, commit):
              f"{WINDOW[0] * 1e6:g} to {WINDOW[1] * 1e6:g} us of a 400 mVpp, 200 kHz transient at "
              f"tt. The groups add up to {counted:.2f} uA of the {vdd:.2f} uA that vdd gives. The "
              "iref pin's diode current comes from outside and is not counted.", ""]
-    lines += table("The current of each group is given in the next table.",
-                   ["Block", "Group", "Current (uA)", "Share of vdd (%)"], rows)
+    lines += kit.rst_table("The current of each group is given in the next table.",
+                           ["Block", "Group", "Current (uA)", "Share of vdd (%)"], rows)
     power = sum(devices.values())
     byblock = {}
     for device, value in devices.items():
@@ -221,18 +193,17 @@ def record(groups, labels, found, vdd, vref, total, devices, commit):
               f"The noise bench ran at tt and {NOISE_TEMP} C, with vin's level from vcmo, and gave "
               f"{1e6 * total:.2f} uVrms from 1 kHz to 10 MHz. The devices' shares add up to "
               f"{100 * power / total ** 2:.1f}% of the total power.", ""]
-    lines += table("The noise of each group, in the supply table's groups, is given in the next "
-                   "table.", ["Block", "Group", "Noise (uVrms)", "Share (%)"],
-                   [[block, name, f"{1e6 * math.sqrt(value):.2f}",
-                     f"{100 * value / total ** 2:.1f}"]
-                    for (block, name), value in sorted(byblock.items(), key=lambda item: -item[1])
-                    if 100 * value / total ** 2 >= 0.05])
+    shares = [[block, name, f"{1e6 * math.sqrt(value):.2f}", f"{100 * value / total ** 2:.1f}"]
+              for (block, name), value in sorted(byblock.items(), key=lambda item: -item[1])
+              if 100 * value / total ** 2 >= 0.05]
+    lines += kit.rst_table("The noise of each group, in the supply table's groups, is given in the "
+                           "next table.", ["Block", "Group", "Noise (uVrms)", "Share (%)"], shares)
     lines += ["Groups below 0.05% of the noise power are left out of the table.", ""]
     ranked = sorted(devices.items(), key=lambda item: -item[1])[:LISTED]
-    lines += table(f"The {LISTED} largest contributors, resistors included, are given in the next "
-                   "table.", ["Device", "Noise (uVrms)", "Share (%)"],
-                   [[f"``{shown(name)}``", f"{1e6 * math.sqrt(value):.2f}",
-                     f"{100 * value / total ** 2:.1f}"] for name, value in ranked])
+    lines += kit.rst_table(f"The {LISTED} largest contributors, resistors included, are given "
+                           "in the next table.", ["Device", "Noise (uVrms)", "Share (%)"],
+                           [[f"``{shown(name)}``", f"{1e6 * math.sqrt(value):.2f}",
+                             f"{100 * value / total ** 2:.1f}"] for name, value in ranked])
     return "\n".join(lines)
 
 
@@ -242,7 +213,7 @@ def main(argv=None):
     parser.add_argument("--doc", default=str(RECORD), help="record to write, - for none")
     args = parser.parse_args(argv)
     try:
-        commit = revision()
+        commit = kit.revision()
         netlist, groups, labels = split_netlist(args.out / "current")
         with ThreadPoolExecutor(max_workers=2) as pool:
             current = pool.submit(currents, netlist, groups, args.out / "current")
@@ -253,11 +224,7 @@ def main(argv=None):
         print(f"power_noise.py: {error}", file=sys.stderr)
         return 1
     text = record(groups, labels, found, vdd, vref, total, devices, commit)
-    if args.doc == "-":
-        print(text)
-    else:
-        Path(args.doc).write_text(text)
-        print(f"wrote {Path(args.doc).name}")
+    kit.write_record(text, args.doc)
     return 0
 
 
