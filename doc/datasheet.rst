@@ -91,7 +91,7 @@ Every figure of this datasheet assumes the conditions in the next table.
    * - Temperature
      - -40 to 85 C
    * - Input DC level
-     - vcmo; every row holds at vcmo, not 10 mV from it (section 6)
+     - vcmo; the untrimmed cutoff row holds from 1.00 to 1.01 V (section 6)
    * - Input amplitude
      - at most 400 mVpp for the HD3 limit
    * - Input source
@@ -184,9 +184,9 @@ After pd falls, vb settles within 0.1% in at most 6.1 us, and vo and vout within
 5 Trim procedure
 ================
 
-The cutoff rises with the code, from 0.586 MHz at code 0 to 1.621 MHz at code 63 at tt (extracted
-core, R1), and the untrimmed code is 32. The trim is made once, at 27 C and 1.8 V, with the input
-at vcmo.
+The cutoff rises with the code, from 0.589 MHz at code 0 to 1.628 MHz at code 63 at tt, 0.512 to
+1.423 MHz at ss and 0.680 to 1.896 MHz at ff (schematic, R8), and the untrimmed code is 32. The trim
+is made once, at 27 C and 1.8 V, with the input at vcmo.
 
 1. Apply vdd, vref and iref, and wait 50 us for the tuning loop to settle.
 2. Measure the gain at 10 kHz, then the cutoff as the first frequency above 10 kHz where the
@@ -198,8 +198,8 @@ at vcmo.
 
 The search fails when it ends on code 0 or 63, since the target then lies outside the trim range.
 The trim bench (benches/trim.py) makes the same search, with each cutoff from the ac bench. The
-nominal parts trim to codes 33 (tt), 41 (ss) and 25 (ff), and a part 3 sigma below the ss mean of
-the mismatch record to code 48.
+nominal parts trim to codes 33 (tt), 41 (ss) and 25 (ff) (R1), and a part 3 sigma below the ss
+mean of the mismatch record to code 50 (R8).
 
 6 Electrical characteristics
 ============================
@@ -237,12 +237,12 @@ figure. The runs are named in section 11.
      - -48.7 dBc (ff, -40 C)
      -
      - R1
-   * - HD3 at code 48, 85 C (own row)
+   * - HD3 at code 50, 85 C (own row)
      - the code of a part 3 sigma below the ss mean (R8)
      - at most -40 dBc
-     - -54.8 / -51.8 / -54.8 dBc
+     - -54.8 / -51.6 / -54.8 dBc
      -
-     - R1
+     - R10
    * - Cutoff, untrimmed
      - code 32
      - 0.85 to 1.15 MHz
@@ -444,7 +444,13 @@ signoff/pending: the noise and dynamic range budgets, which three attempts show 
 without a core that costs Q or power, and the supply rejection at 200 kHz at ff, set by the vcmo
 buffer (doc/failures.rst 6.7 and 6.8).
 
-@CMWINDOW@
+The cutoff moves -10.8% (tt), -13.1% (ss) and -9.6% (ff) per 100 mV of input level (R7,
+schematic), because each element's g follows its own current (doc/failures.rst 4.8). On the
+schematic the untrimmed cutoff row holds at every corner from 1.00 to 1.01 V, the trimmed cutoff
+row from 0.98 to 1.02 V, and the gain and HD3 rows from 0.9 to 1.1 V. The Q row holds at no level
+at every corner on the schematic, where ss reads 0.688 at 1.0 V, while the extracted core of R1
+reads 0.691 there. The input's DC level should therefore come from vcmo, whose offset from 5/6 of
+vref is 0.35 to 2.20 mV over ten samples at tt (R1).
 
 7 Distortion
 ============
@@ -621,9 +627,13 @@ Each figure above names one of the runs in the next table.
    * - R9
      - ``make power-noise`` (doc/power_noise.rst)
      - schematic, supply current of each block and noise by device at tt
+   * - R10
+     - ``signoff sim signoff/echtra.toml tran --at temp=85 --at code=50``, after the row moved
+       from code 48 to the code of R8
+     - as R1
 
-R3, R5, R7, R8 and R9 were made on the circuits of R1. R6 and R4 were made on earlier circuits and
-were not made again.
+R3 and R5 to R10 were made on the circuits of R1. R4 was made on an earlier design and was not
+made again.
 
 The curves are drawn by tools/plots.py: the response from R1 (``make plots``), and the
 distortion and trim curves from R4. tools/plot_layout.py draws the layout.
