@@ -629,5 +629,4 @@ samples (0.685). The Q row is judged on the nominal part at each corner, where i
 0.691 and 0.724 (R1 of the datasheet), and ss has 0.001 to spare. Q moves with the cutoff, and so
 with the MIM corner and mismatch (4.7). The buffer's bootstrapped follower took about 27 fF off vo,
 which lowered Q by about 0.002, so on the schematic Q at ss reads 0.688 at 1.0 V
-(doc/common_mode.rst),
-and the row holds at ss only on the extracted core.
+(doc/common_mode.rst), and the row holds at ss only on the extracted core.
