@@ -432,7 +432,7 @@ figure. The runs are named in section 11.
    * - Cutoff at vo, drawn core alone
      - code 32
      - 0.85 to 1.15 MHz
-     - 0.984 / 0.861 / 1.138 MHz
+     - 0.982 / 0.858 / 1.137 MHz
      -
      - R2
 

@@ -137,8 +137,8 @@ pd_current_typical and ramp_slow_vb_over.
 
 The drawn core has its own sign-off, `signoff run signoff/echtra_core.toml`, which ends SIGNOFF
 PASS. Magic and the kit's KLayout deck find no DRC error, netgen matches the extraction to
-ip/echtra_core.spice, the planted open via is caught by LVS, and the cutoff at vo reads 0.861 to
-1.138 MHz over the three corners (extracted). The core is 182.0 by 196.2 um (35,717 um2).
+ip/echtra_core.spice, the planted open via is caught by LVS, and the cutoff at vo reads 0.858 to
+1.137 MHz over the three corners (extracted, in the same CI run). The core is 182.0 by 196.2 um (35,717 um2).
 
 The records below come from the schematic, each written by its own make target into doc/, on
 the circuits of this commit unless the table says otherwise.
