@@ -72,8 +72,8 @@ XVON  cmpd  cmh   vcmo  vcmo sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 ad=23.2 as=2
 XVOP  cmsd  cml   vcmo  vcmo sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 nf=1
 
 * 30 kOhm in each follower's drain. At release both followers start fully on, and these hold their
-* common current near 30 uA until the stack has moved the gates. 10 uA of load drops 0.3 V, which
-* leaves either follower 0.3 V over its vdsat at 1.7 V.
+* common current near 30 uA until the stack has moved the gates. 10 uA of load drops 0.3 V, and
+* vcmo still moves under 0.5 mV at ss and 1.7 V.
 XRPD  cmpd  cmp   vss  sky130_fd_pr__res_high_po_0p35 l=32.3
 XRSD  cms   cmsd  vss  sky130_fd_pr__res_high_po_0p35 l=32.3
 XWOP  cmp   hold  vdd   vdd  sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
@@ -283,9 +283,9 @@ XRC2B x     vcp   rpo  vdd sky130_fd_pr__pfet_01v8_lvt w=80  l=1 ad=23.2 as=23.2
 * integrator. The op-amp's offset over Rx returns into the diode node and counts twice, so at
 * 18 kOhm it moves G by about 0.64% a millivolt.
 XRX   x     rmir  vss      sky130_fd_pr__res_high_po_0p35 l=17.77
-* Preset of the op-amp's first stage: an eighth of a unit (0.31 uA) into a diode a little denser
-* than the output stage's 4 uA a square, so at release the output device sources slightly more
-* than its working current and vb rises at once. The unit stays on in power-down, so pre keeps
+* Preset of the op-amp's first stage: an eighth of a unit (0.31 uA) into a stacked diode a little
+* denser than the output stage's 4 uA a square, so at release the output device sources slightly
+* more than its working current and vb rises at once. The unit stays on in power-down, so pre keeps
 * its level however long the power-down lasts. A 0.42 um unit carried a fifth of its share,
 * because of its narrow-width threshold, and left pre 0.45 V high.
 XMZA  nz    iref  vss   vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
