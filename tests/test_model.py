@@ -215,7 +215,7 @@ def test_model_deck_places_the_model_core(tmp_path):
     osdi = tmp_path / "echtra_ota.osdi"
     osdi.write_text("")
     core = ".subckt echtra_core_model vin v1 vo vb vbc vcp pd vdd vss\n.ends echtra_core_model\n"
-    text = ota_model.model_deck(ROOT / "benches" / "ac.sp", BARE, "/tmp/cells.spice", core,
+    text = ota_model.model_deck(ROOT / "benches" / "ac.sp", BARE, tmp_path / "cells.spice", core,
                                 osdi=osdi)
     assert "XCORE  vin v1 vo vb vbc vcp hold vdd vss echtra_core_model" in text
     assert f"pre_osdi {osdi}" in text
@@ -224,7 +224,7 @@ def test_model_deck_places_the_model_core(tmp_path):
 
 def test_model_deck_without_the_compiled_model_fails(tmp_path):
     with pytest.raises(ota_model.ModelError, match="make model"):
-        ota_model.model_deck(ROOT / "benches" / "ac.sp", BARE, "/tmp/cells.spice", "",
+        ota_model.model_deck(ROOT / "benches" / "ac.sp", BARE, tmp_path / "cells.spice", "",
                              osdi=tmp_path / "none.osdi")
 
 

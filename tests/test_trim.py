@@ -25,10 +25,11 @@ def run(*args, env=None):
                           capture_output=True, text=True)
 
 
-def test_deck_takes_cells_from_the_netlist_and_sets_the_code():
-    text = trim.deck(ROOT / "benches" / "ac.sp", "* header\n.temp 27\n", "/tmp/cells.spice", 23)
+def test_deck_takes_cells_from_the_netlist_and_sets_the_code(tmp_path):
+    cells = tmp_path / "cells.spice"
+    text = trim.deck(ROOT / "benches" / "ac.sp", "* header\n.temp 27\n", cells, 23)
     assert text.startswith("* header\n.temp 27\n")
-    assert ".include /tmp/cells.spice" in text
+    assert f".include {cells}" in text
     assert ".subckt echtra " in text
     assert "echtra_core.spice" not in text and "echtra_tune.spice" not in text
     assert ".param code = 23" in text and ".param code = 16" not in text
@@ -39,7 +40,7 @@ def test_deck_without_a_code_fails(tmp_path):
     bench = tmp_path / "bench.sp"
     bench.write_text("* bench\nV1 a 0 1\n.end\n")
     with pytest.raises(trim.kit.KitError):
-        trim.deck(bench, "* header\n", "/tmp/cells.spice", 3)
+        trim.deck(bench, "* header\n", tmp_path / "cells.spice", 3)
 
 
 def test_unknown_bench_is_refused():
