@@ -8,9 +8,9 @@
 * First stage
 * --------------------------------------------------------------------------------------------------
 * About 0.6 uA a side, so the loop crosses at 0.2 to 0.43 MHz with the 5 pF XCC. The input common
-* mode is rmir, lowest at ss. Offset sigma of the whole op-amp is 0.9 mV (10 mismatch seeds at tt,
-* schematic), mostly from the loads, which also carry the buffer current. The offset moves G by
-* 0.64% a millivolt (see Rx in the tuning block), so about 0.6% of G's sigma.
+* mode is rmir, lowest at ss. Offset sigma of the whole op-amp is 1.25 mV (the mismatch record, 60
+* seeds at tt, schematic), mostly from the loads, which also carry the buffer current. The offset
+* moves G by 0.64% a millivolt (see Rx in the tuning block), so about 0.8% of G's sigma.
 XM1A  d1   inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 XM1B  d1   inn  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1
 XM2A  o1p  inp  tail vss sky130_fd_pr__nfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 nf=1

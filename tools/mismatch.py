@@ -96,16 +96,13 @@ def document(table, failures, command):
             shares.append([corner, f"{offset['sigma']:.3g}", f"{part:.2f}", f"{whole:.2f}",
                            f"{100 * (part / whole) ** 2:.1f}"])
     if shares:
-        lines += ["The op-amp's offset (X less rmir, from the probe bench of the same sample) moves "
-                  f"G by about {OFFSET_PCT_PER_MV}% a millivolt, because the offset over Rx returns "
-                  "into the mirror's diode node and counts twice. Its share of the cutoff's "
-                  "variance is given in the next table.", "",
-                  ".. list-table::", "   :header-rows: 1", "",
-                  "   * - Corner", "     - Offset sigma (mV)", "     - Its cutoff sigma (%)",
-                  "     - Cutoff sigma (%)", "     - Share of the variance (%)"]
-        for row in shares:
-            lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
-        lines.append("")
+        lines += kit.rst_table(
+            "The op-amp's offset (X less rmir, from the probe bench of the same sample) moves G by "
+            f"about {OFFSET_PCT_PER_MV}% a millivolt, because the offset over Rx returns into the "
+            "mirror's diode node and counts twice. Its share of the cutoff's variance is given in "
+            "the next table.",
+            ["Corner", "Offset sigma (mV)", "Its cutoff sigma (%)", "Cutoff sigma (%)",
+             "Share of the variance (%)"], shares)
     lines += ["2 Failed runs", "=============", ""]
     if failures:
         lines.append("The runs below gave no figure, and count as misses of every figure of "
