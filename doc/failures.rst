@@ -630,3 +630,16 @@ samples (0.685). The Q row is judged on the nominal part at each corner, where i
 with the MIM corner and mismatch (4.7). The buffer's bootstrapped follower took about 27 fF off vo,
 which lowered Q by about 0.002, so on the schematic Q at ss reads 0.688 at 1.0 V
 (doc/common_mode.rst), and the row holds at ss only on the extracted core.
+
+6.11 Supply current at release through the vcmo buffer's followers
+------------------------------------------------------------------
+
+The second vcmo buffer presets its output gates while hold is asserted (cmh at vdd, cml at vss)
+with the followers' drains open. At release both followers were fully on together until the
+0.3 uA stack had moved their gates, and the supply current peaked at 2.1 to 2.9 times its final
+value on the 1 us ramp and 1.34 to 1.42 times on the 100 us ramp (sign-off run before the fix).
+Presetting the gates the other way, both followers off, removed the peak but left the buffer's
+operating point unsettled (vcmo 31 mV off at tt) and wake-up at 11.6 to 28 us, so it was
+dropped. Each follower's drain now goes through 30 kOhm, which holds their common current near
+30 uA at release: the peak reads 1.045 to 1.056 on the 1 us ramp (R1 of the datasheet), and vcmo
+moves at most 0.5 mV for 10 uA.
