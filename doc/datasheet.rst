@@ -91,7 +91,8 @@ Every figure of this datasheet assumes the conditions in the next table.
    * - Temperature
      - -40 to 85 C
    * - Input DC level
-     - vcmo; the untrimmed cutoff row holds from 1.00 to 1.01 V (section 6)
+     - vcmo; on the schematic the untrimmed cutoff row holds from 1.00 to 1.01 V (section 6), and
+       on the extracted core it fails at 1.01 V at ss
    * - Input amplitude
      - at most 400 mVpp for the HD3 limit
    * - Input source
@@ -173,12 +174,14 @@ schematic).
    * - Power-down
      - vref, through the tap, unbuffered
    * - vref missing
-     - vss, through the tap
+     - not driven; held through the tap's pfet switch, between vss and about a pfet threshold
+       above it
    * - iref missing
      - 5/6 of vref, unbuffered
 
 After pd falls, vb settles within 0.1% in at most 6.1 us, and vo and vout within 1 mV in at most
-6.6 and 6.0 us (wake bench, R1). After a 1 us supply ramp vout settles within 1 mV in at most
+6.6 and 6.0 us, at the tt, ss and ff corners (wake bench, R1), and vo in up to 9.1 us at the
+crossings of the range (R5). After a 1 us supply ramp vout settles within 1 mV in at most
 12.1 us, and vb overshoots its final value by at most 34.9 mV (startup bench, R1).
 
 5 Trim procedure
@@ -444,13 +447,13 @@ signoff/pending: the noise and dynamic range budgets, which three attempts show 
 without a core that costs Q or power, and the supply rejection at 200 kHz at ff, set by the vcmo
 buffer (doc/failures.rst 6.7 and 6.8).
 
-The cutoff moves -10.8% (tt), -13.1% (ss) and -9.6% (ff) per 100 mV of input level (R7,
-schematic), because each element's g follows its own current (doc/failures.rst 4.8). On the
-schematic the untrimmed cutoff row holds at every corner from 1.00 to 1.01 V, the trimmed cutoff
-row from 0.98 to 1.02 V, and the gain and HD3 rows from 0.9 to 1.1 V. The Q row holds at no level
-at every corner on the schematic, where ss reads 0.688 at 1.0 V, while the extracted core of R1
-reads 0.691 there. The input's DC level should therefore come from vcmo, whose offset from 5/6 of
-vref is 0.35 to 2.20 mV over ten samples at tt (R1).
+The cutoff moves -10.8% (tt), -13.1% (ss) and -9.6% (ff) per 100 mV of input level (R7, schematic),
+because each element's g follows its own current (doc/failures.rst 4.8). On the schematic the
+untrimmed cutoff row holds at every corner from 1.00 to 1.01 V (on the extracted core it fails at
+1.01 V at ss), the trimmed cutoff row from 0.98 to 1.02 V, and the gain and HD3 rows from 0.9 to
+1.1 V. The Q row holds at no level at every corner on the schematic, where ss reads 0.688 at 1.0 V,
+while the extracted core of R1 reads 0.691 there. The input's DC level should therefore come from
+vcmo, whose offset from 5/6 of vref is 0.35 to 2.20 mV over ten samples at tt (R1).
 
 7 Distortion
 ============

@@ -149,7 +149,7 @@ the circuits of this commit unless the table says otherwise.
 | doc/trim_reach.rst | `make reach` | cutoff at codes 0, 32 and 63 per corner; a part 3 sigma below the ss mean needs code 50; the element's triode margin at codes 32 and 50 by both definitions |
 | doc/power_noise.rst | `make power-noise` | supply current of each block at tt (278 uA from vdd, 36% of it the replica) and the noise by block and the ten largest contributors at tt and 85 C (G2's lower mirror devices 14% each) |
 | doc/margins.rst | `make margins` | every device's VDS over its vdsat at vin 0.8, 1.0 and 1.2 V DC at the corners and crossings; least 3 mV (G1's lower mirror device, ff and 85 C, vin 1.2 V) |
-| doc/common_mode.rst | `make cmwindow` | cutoff -10.8% (tt) and -13.1% (ss) per 100 mV of input level; on the schematic the untrimmed cutoff holds from 1.00 to 1.01 V, the trimmed cutoff from 0.98 to 1.02 V, and Q at ss reads 0.688 at 1.0 V (0.691 on the extracted core) |
+| doc/common_mode.rst | `make cmwindow` | cutoff -10.8% (tt) and -13.1% (ss) per 100 mV of input level; on the schematic the untrimmed cutoff holds from 1.00 to 1.01 V (on the extracted core it fails at 1.01 V at ss), the trimmed cutoff from 0.98 to 1.02 V, and Q at ss reads 0.688 at 1.0 V (0.691 on the extracted core) |
 | doc/crossings.rst | `make crossings` | every bench at four crossings of the corners; supply rejection at 200 kHz -33.9 dB at ff, 85 C, 1.7 V |
 | doc/convergence.rst | `make convergence` | each transient bench by method and step on an earlier design, not made again; every figure agreed, except the power-down bench's two 0.5 ns runs at tt |
 
