@@ -447,13 +447,14 @@ signoff/pending: the noise and dynamic range budgets, which three attempts show 
 without a core that costs Q or power, and the supply rejection at 200 kHz at ff, set by the vcmo
 buffer (doc/failures.rst 6.7 and 6.8).
 
-The cutoff moves -10.8% (tt), -13.1% (ss) and -9.6% (ff) per 100 mV of input level (R7, schematic),
-because each element's g follows its own current (doc/failures.rst 4.8). On the schematic the
-untrimmed cutoff row holds at every corner from 1.00 to 1.01 V (on the extracted core it fails at
-1.01 V at ss), the trimmed cutoff row from 0.98 to 1.02 V, and the gain and HD3 rows from 0.9 to
-1.1 V. The Q row holds at no level at every corner on the schematic, where ss reads 0.688 at 1.0 V,
-while the extracted core of R1 reads 0.691 there. The input's DC level should therefore come from
-vcmo, whose offset from 5/6 of vref is 0.35 to 2.20 mV over ten samples at tt (R1).
+The cutoff moves -10.8% (tt), -13.1% (ss) and -9.6% (ff) per 100 mV of input level (R7,
+schematic), because each element's g follows its own current (doc/failures.rst 4.8). On the
+schematic the untrimmed cutoff row holds at every corner from 1.00 to 1.01 V (on the extracted
+core it fails at 1.01 V at ss), the trimmed cutoff row from 0.98 to 1.02 V, and the gain and HD3
+rows from 0.9 to 1.1 V. The Q row holds at no level
+at every corner on the schematic, where ss reads 0.688 at 1.0 V, while the extracted core of R1
+reads 0.691 there. The input's DC level should therefore come from vcmo, whose offset from 5/6 of
+vref is 0.35 to 2.20 mV over ten samples at tt (R1).
 
 7 Distortion
 ============
